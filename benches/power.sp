@@ -1,0 +1,9 @@
+* glass-ear power from both supplies and the reference
+.include benches/board.spice
+vsource src 0 dc 0 ac 1
+.control
+set num_threads=1
+save i(vsupply_rf) i(vsupply)
+tran 10n 16u 0 10n
+.endc
+.end

@@ -1,0 +1,463 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from glass_ear import measure, trim
+from glass_ear.ngspice import Ngspice, NgspiceError
+
+ROOT = Path(__file__).resolve().parents[2]
+F0 = 1.57542e9
+BAND = (float(trim.BAND_LOW), float(trim.BAND_HIGH))
+BOLTZMANN = 1.380649e-23
+
+# Gate settling is R_B (C_DC + Ct + Cpad), about 0.41 us with the 20 pF block.
+# Each bias code is held for more than eight of those, and the first for longer
+# because the 10.9 pF Vcas bypass slews up on 5 uA after power-up.
+RAMP = 1e-6
+FIRST_HOLD = 12e-6
+HOLD = 3.5e-6
+EDGE = 1e-9
+WALK_STEP = 10e-9
+ANALYSES = ("op", "ac", "noise", "tran", "dc", "sp")
+
+# -40 dBm available from 50 ohm is 6.325 mV of source EMF amplitude
+TONE_EMF = 6.325e-3
+TONE_START = 10e-6
+TONE_STOP = 10.065e-6
+TONE_POINTS = 24
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def expand(path, seen=()):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = words[1].strip("'\"")
+            if target.startswith("build/xschem/"):
+                continue
+            full = ROOT / target
+            if full in seen:
+                raise BenchError(f"{path} includes {target} twice")
+            lines += expand(full, seen + (full,))
+        elif words and words[0].lower() == ".lib":
+            continue
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_deck(path):
+    text = Path(path).read_text().splitlines()
+    if not text or not text[0].startswith("*"):
+        raise BenchError(f"{path} has no title line")
+    body, control, inside = [], [], False
+    for line in expand(path)[1:]:
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif word == ".end":
+            break
+        elif inside:
+            control.append(line.strip())
+        else:
+            body.append(line)
+    return text[0], body, [line for line in control if line and not line.startswith("*")]
+
+
+def by_hand_init():
+    """Outside signoff, give ngspice the same init as a sign-off run: one thread, HSPICE-style binning."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    folder = ROOT / "build" / "bench" / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
+def corner_from_environment():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return {
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "lines": [f".include {header}", f".include {netlist}"],
+        }
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("neither SIGNOFF_HEADER nor PDK_ROOT is set")
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise BenchError("no cell netlists in build/xschem; run make first")
+    return {
+        "name": "tt",
+        "vdd": 1.8,
+        "temp": 27.0,
+        "lines": [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
+                  ".param vdd=1.8 iref=20e-6"] + [f".include {cell}" for cell in cells],
+    }
+
+
+def compose(title, body, corner):
+    lines = [title] + corner["lines"]
+    found = False
+    for line in body:
+        if re.match(r"\s*\.param\s+temp_c\s*=", line, re.IGNORECASE):
+            line = f".param temp_c={corner['temp']:g}"
+            found = True
+        lines.append(line)
+    if not found:
+        raise BenchError("the board's temp_c parameter is missing")
+    lines += [".options sparse", ".end"]
+    return lines
+
+
+# CIRCUIT CONTROL
+
+class Circuit:
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+
+    def levels(self, bits):
+        return [self.vdd * bit for bit in bits]
+
+    def hold_codes(self, bias, cap):
+        bias_bits, cap_bits = trim.code_bits(bias, cap)
+        for prefix, bits in (("vbias", bias_bits), ("vcap", cap_bits)):
+            for index, level in enumerate(self.levels(bits)):
+                name = f"{prefix}{index}"
+                self.spice.command(f"alter {name} dc = {level:g}")
+                self.spice.command(f"alter @{name}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
+
+    def analysis(self, line):
+        before = set(self.plots())
+        self.spice.command(line)
+        created = [plot for plot in self.plots() if plot not in before]
+        if not created:
+            raise BenchError(f"'{line}' made no plot")
+        return {plot: self.snapshot(plot) for plot in created}
+
+    def plots(self):
+        self.spice.lib.ngSpice_AllPlots.restype = np.ctypeslib.ctypes.POINTER(np.ctypeslib.ctypes.c_char_p)
+        array = self.spice.lib.ngSpice_AllPlots()
+        names, index = [], 0
+        while array[index]:
+            names.append(array[index].decode())
+            index += 1
+        return names
+
+    def snapshot(self, plot):
+        ctypes = np.ctypeslib.ctypes
+        self.spice.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.spice.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        array = self.spice.lib.ngSpice_AllVecs(plot.encode())
+        vectors, index = {}, 0
+        while array[index]:
+            name = array[index].decode()
+            vectors[name.lower()] = self.spice.vector(f"{plot}.{name}")
+            index += 1
+        return vectors
+
+
+def only(results, kind):
+    plots = [vectors for plot, vectors in results.items() if plot.startswith(kind)]
+    if len(plots) != 1:
+        raise BenchError(f"expected one {kind} plot, found {len(plots)}")
+    return plots[0]
+
+
+def need(vectors, name):
+    key = name.lower()
+    voltage = re.fullmatch(r"v\((.+)\)", key)
+    current = re.fullmatch(r"i\((.+)\)", key)
+    if voltage:
+        key = voltage.group(1)
+    elif current:
+        key = current.group(1) + "#branch"
+    if key not in vectors:
+        raise BenchError(f"vector {name} is missing")
+    return vectors[key]
+
+
+def supply_current(vectors, source):
+    return -np.real(need(vectors, f"i({source})"))
+
+
+# TRIM
+
+def bias_walk(circuit):
+    ends = []
+    start = RAMP + FIRST_HOLD
+    for code in trim.CODES:
+        ends.append(start if code == 0 else start + HOLD * code)
+    tstop = ends[-1]
+    waves = {index: [] for index in range(4)}
+    previous = None
+    for code in trim.CODES:
+        bits, _ = trim.code_bits(code, 0)
+        levels = circuit.levels(bits)
+        for index, level in enumerate(levels):
+            if code == 0:
+                waves[index] += [0.0, 0.0, RAMP, level]
+            else:
+                begin = ends[code - 1]
+                waves[index] += [begin, previous[index], begin + EDGE, level]
+        previous = levels
+    for index, wave in waves.items():
+        points = " ".join(f"{value:.6g}" for value in wave)
+        circuit.spice.command(f"alter @vbias{index}[pwl] = [ {points} ]")
+
+    results = circuit.analysis(f"tran {WALK_STEP:g} {tstop:.12g} 0 {WALK_STEP:g}")
+    vectors = only(results, "tran")
+    time = np.real(need(vectors, "time"))
+    current = supply_current(vectors, "vsupply_rf")
+    lines = []
+    for code in trim.CODES:
+        begin = RAMP if code == 0 else ends[code - 1]
+        end = min(ends[code], time[-1]) if ends[code] - time[-1] < EDGE else ends[code]
+        try:
+            mean, drift = measure.window_reading(time, current, begin, end)
+            lines.append(f"bias_reading code={code} icas={mean:.6e} drift={drift:.3e}")
+        except ValueError:
+            lines.append(f"bias_reading code={code} failed")
+    return lines
+
+
+def cap_sweep(circuit, bias_code):
+    lines = []
+    for code in trim.CODES:
+        circuit.hold_codes(bias_code, code)
+        try:
+            results = circuit.analysis(f"ac lin 5 {BAND[0]:g} {BAND[1]:g}")
+            vectors = only(results, "ac")
+            s11 = 2 * need(vectors, "v(port)") / need(vectors, "v(src)") - 1
+            for freq, value in zip(np.real(need(vectors, "frequency")), s11):
+                lines.append(f"cap_reading code={code} freq={freq:.6e} s11_db={measure.db20(abs(value)):.4f}")
+        except (NgspiceError, BenchError, ValueError):
+            lines.append(f"cap_reading code={code} failed")
+    return lines
+
+
+def run_trim(circuit, out):
+    circuit.hold_codes(0, 8)
+    bias_lines = bias_walk(circuit)
+    out(bias_lines)
+    bias_pick = trim.pick_bias("\n".join(bias_lines))
+    cap_lines = cap_sweep(circuit, bias_pick.code)
+    out(cap_lines)
+    cap_pick = trim.pick_cap("\n".join(cap_lines))
+    out(trim.format_picks(bias_pick, cap_pick))
+    circuit.hold_codes(bias_pick.code, cap_pick.code)
+    return bias_pick, cap_pick
+
+
+# READOUTS
+
+def read_nf(results, corner, spice):
+    noise = [vectors for vectors in results if "onoise_spectrum" in vectors]
+    ac = [vectors for vectors in results if "out" in vectors and "frequency" in vectors]
+    if len(noise) != 1 or len(ac) != 1:
+        raise BenchError("the nf deck needs one noise and one ac analysis at f0")
+    psd = float(np.real(noise[0]["onoise_spectrum"][0])) ** 2
+    gain = abs(need(ac[0], "v(out)")[0] / need(ac[0], "v(src)")[0])
+    return {"nf_db": measure.nf_from_gain(psd, gain)}
+
+
+def read_gain(results, corner, spice):
+    ac = single_ac(results)
+    freq = np.real(need(ac, "frequency"))
+    gain = np.abs(need(ac, "v(out)") / need(ac, "v(rfin)"))
+    return {"gain_db": measure.db20(float(np.interp(1.575e9, freq, gain)))}
+
+
+def read_s11(results, corner, spice):
+    ac = single_ac(results)
+    s11 = 2 * need(ac, "v(port)") / need(ac, "v(src)") - 1
+    values = [measure.db20(abs(value)) for value in s11]
+    return {"s11_db": measure.worst_in_band(np.real(need(ac, "frequency")), values, *BAND)}
+
+
+def read_kstab(results, corner, spice):
+    sweeps = [vectors for vectors in results if "frequency" in vectors and "p2" in vectors]
+    if len(sweeps) != 2:
+        raise BenchError("the kstab deck needs two ac sweeps, driven from port 1 and then port 2")
+    forward, reverse = sweeps
+    s11 = 2 * need(forward, "v(port)") - 1
+    s21 = 2 * need(forward, "v(p2)")
+    s12 = 2 * need(reverse, "v(port)")
+    s22 = 2 * need(reverse, "v(p2)") - 1
+    k, delta = measure.rollett(s11, s12, s21, s22)
+    freq = np.real(need(forward, "frequency"))
+    k_min, delta_max = measure.stability_extremes(freq, k, delta, 0.1e9, 10e9)
+    return {"k_min": k_min, "delta_max": delta_max}
+
+
+def single_ac(results):
+    ac = [vectors for vectors in results if "frequency" in vectors]
+    if len(ac) != 1:
+        raise BenchError(f"expected one ac analysis, found {len(ac)}")
+    return ac[0]
+
+
+def single_tran(results):
+    tran = [vectors for vectors in results if "time" in vectors]
+    if len(tran) != 1:
+        raise BenchError(f"expected one transient, found {len(tran)}")
+    return tran[0]
+
+
+def settled(vectors, source, span):
+    time = np.real(need(vectors, "time"))
+    current = supply_current(vectors, source)
+    return measure.window_reading(time, current, time[-1] - span, time[-1])
+
+
+def read_bias(results, corner, spice):
+    tran = single_tran(results)
+    icas, drift = settled(tran, "vsupply_rf", HOLD)
+    if drift > float(trim.DRIFT_LIMIT):
+        raise BenchError(f"the settled cascode current still drifts by {drift:.2e}")
+    figures = {"icas_ma": icas * 1e3, "icas_drift": drift}
+    op = [vectors for vectors in results if "time" not in vectors and "frequency" not in vectors]
+    if len(op) != 1:
+        raise BenchError("the bias deck needs one op after its transient")
+    icas_op = float(supply_current(op[0], "vsupply_rf")[0])
+    figures["icas_op_error_pct"] = 100 * abs(icas_op - icas) / icas
+    for device in ("m1", "m2", "mb", "mbc"):
+        figures[f"margin_{device}_mv"] = 1e3 * float(np.real(spice.vector(f"margin_{device}"))[0])
+    return figures
+
+
+def read_power(results, corner, spice):
+    tran = single_tran(results)
+    core, _ = settled(tran, "vsupply_rf", HOLD)
+    rest, _ = settled(tran, "vsupply", HOLD)
+    return {"power_mw": 1e3 * corner["vdd"] * (core + rest), "icas_ma": 1e3 * core, "ivdd_ma": 1e3 * rest}
+
+
+def tone_source(line, points_per_cycle=TONE_POINTS):
+    """The deck's vsource as a sampled tone, written into the netlist so that every vertex is a breakpoint."""
+    words = line.split()
+    if words[:3] != ["vsource", "src", "0"]:
+        raise BenchError(f"the tone deck's source line is not 'vsource src 0 ...': {line}")
+    period = 1 / F0
+    count = int(round((TONE_STOP - TONE_START) / period * points_per_cycle))
+    times = TONE_START + np.arange(1, count + 1) * period / points_per_cycle
+    values = TONE_EMF * np.sin(2 * np.pi * F0 * (times - TONE_START))
+    pairs = " ".join(f"{t:.12g} {v:.6g}" for t, v in zip(times, values))
+    return f"vsource src 0 dc 0 ac 1 pwl(0 0 {TONE_START:.12g} 0 {pairs})"
+
+
+def read_tone(results, corner, spice, cycles=64):
+    tran = single_tran(results)
+    time = np.real(need(tran, "time"))
+    if time[-1] < TONE_STOP - 1e-12:
+        raise BenchError("the tone deck stops before the tone ends")
+    start = time[-1] - cycles / F0
+    out, _ = measure.tone_amplitude(time, np.real(need(tran, "v(out)")), F0, start, cycles)
+    pin, _ = measure.tone_amplitude(time, np.real(need(tran, "v(rfin)")), F0, start, cycles)
+    quiet = time < TONE_START
+    quiescent, drift = measure.window_reading(time[quiet], supply_current(tran, "vsupply_rf")[quiet],
+                                              TONE_START - HOLD, time[quiet][-1])
+    if drift > float(trim.DRIFT_LIMIT):
+        raise BenchError(f"the cascode current still drifts by {drift:.2e} when the tone starts")
+    return {"tone_gain_db": measure.tone_gain_db(out, pin), "tone_out_mv": 1e3 * out,
+            "icas_quiescent_ma": 1e3 * quiescent}
+
+
+TONE_BENCHES = ("tone",)
+READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kstab,
+            "bias": read_bias, "power": read_power, "tone": read_tone}
+
+
+# MAIN
+
+def run(deck, codes=None, log=None):
+    name = Path(deck).stem
+    if name not in READOUTS:
+        raise BenchError(f"no readout for bench {name}")
+    title, body, control = read_deck(deck)
+    if name in TONE_BENCHES:
+        body = [tone_source(line) if line.startswith("vsource") else line for line in body]
+    corner = corner_from_environment()
+    by_hand_init()
+    spice = Ngspice(log=log)
+    spice.command("set num_threads=1")
+    spice.load(compose(title, body, corner))
+    circuit = Circuit(spice, corner["vdd"])
+    printed = []
+
+    def out(lines):
+        for line in lines:
+            print(line, flush=True)
+            printed.append(line)
+
+    # The trim runs silent. Its alter also drops the tone's breakpoints, which
+    # would otherwise hold the walk to picosecond steps; reset brings them back
+    # with the netlist and keeps the run's mismatch draw.
+    if name in TONE_BENCHES:
+        spice.command("alter @vsource[pwl] = [ 0 0 1 0 ]")
+    bias_pick = None
+    if codes is None:
+        bias_pick, cap_pick = run_trim(circuit, out)
+        codes = (bias_pick.code, cap_pick.code)
+        if name not in ("bias", "power", "tone"):
+            out([f"icas_quiescent_ma = {bias_pick.value * 1e3:.5g}"])
+    else:
+        out([f"bias_code = {codes[0]}", f"cap_code = {codes[1]}"])
+    if name in TONE_BENCHES:
+        spice.command("reset")
+    circuit.hold_codes(*codes)
+
+    results = []
+    for line in control:
+        word = line.split()[0].lower()
+        if word in ANALYSES:
+            results += list(circuit.analysis(line).values())
+        else:
+            for printed_line in spice.command(line):
+                print(printed_line, flush=True)
+    figures = READOUTS[name](results, corner, spice)
+    if bias_pick is not None and "icas_quiescent_ma" in figures:
+        moved = abs(figures["icas_quiescent_ma"] * 1e-3 - bias_pick.value) / bias_pick.value
+        if moved > 0.01:
+            raise BenchError(f"the quiescent current moved {100 * moved:.2f} % from the trim's reading")
+    out([f"{key} = {value:.6g}" for key, value in figures.items()])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="glass_ear.bench")
+    parser.add_argument("deck")
+    parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
+    args = parser.parse_args(argv)
+    codes = None
+    if args.codes:
+        codes = tuple(int(value) for value in args.codes.split(","))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            run(args.deck, codes, log)
+    except (BenchError, NgspiceError, trim.TrimError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

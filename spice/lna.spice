@@ -1,0 +1,37 @@
+* GLASS-EAR TOP LEVEL
+.subckt lna RFIN OUT IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
+
+* CORE
+xcascode RFIN source drain vcas rep VSS cascode
+xcapbank RFIN source CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VSS capbank
+xbias IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 VDD VSS bias
+xfollower drain OUT vb4 VDD VSS follower
+
+* DEGENERATION
+* Ls plus the 0.2 nH ground bond sets the real part of the input
+xls source VSS inductor l=1.03n q=8
+
+* TANK
+* Ld is de-Q'd to a loaded Q near 4 so that a MIM corner detunes it little
+xld VDD_RF drain inductor l=13n q=8
+xrq VDD_RF drain VSS sky130_fd_pr__res_high_po_2p85 l=7 mult=1
+xct drain VDD_RF sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mult=1
+
+* DECOUPLING
+* Each unit carries its own series poly, so that the on-chip decoupling damps
+* its resonance with the 1 nH bonds near sqrt(L/C). Undamped, the current that
+* rings there returns through the shared ground bond and makes the input
+* negative below the band.
+xesr_rf1 VDD_RF rf1 sky130_fd_pr__res_generic_po w=4.5 l=1.5
+xesr_rf2 VDD_RF rf2 sky130_fd_pr__res_generic_po w=4.5 l=1.5
+xesr_rf3 VDD_RF rf3 sky130_fd_pr__res_generic_po w=4.5 l=1.5
+xesr_rf4 VDD_RF rf4 sky130_fd_pr__res_generic_po w=4.5 l=1.5
+xdrf1 rf1 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xdrf2 rf2 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xdrf3 rf3 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xdrf4 rf4 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xesr_dd1 VDD dd1 sky130_fd_pr__res_generic_po w=6 l=1.5
+xesr_dd2 VDD dd2 sky130_fd_pr__res_generic_po w=6 l=1.5
+xdd1 dd1 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xdd2 dd2 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+.ends lna

@@ -1,0 +1,152 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {REFERENCE} -40 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MREF W=1 L=1 nf=1 mult=32 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 units of 1 x 1 um, so one unit carries IREF / 32 (0.625 uA at 20 uA)} -60 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
+T {TRIM DAC} 300 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=1 nf=1 mult=24 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {24 units: 0.77 of nominal at code 0} 260 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=SUM}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=IREF}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LSB, 1 unit, 3 % of nominal} 460 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 -330 0 1 {name=l9 lab=N0}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=IREF}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 units} 660 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l13 lab=N1}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=IREF}
+C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units} 860 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l17 lab=N2}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=IREF}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MSB, 8 units} 1060 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -330 0 1 {name=l21 lab=N3}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l22 lab=IREF}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1120 -270 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MS0 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit switches, minimum length: a few mV across them is harmless} 460 -520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 -470 0 1 {name=l25 lab=SUM}
+C {devices/lab_pin.sym} 480 -440 0 0 {name=l26 lab=T0}
+C {devices/lab_pin.sym} 520 -440 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 520 -410 0 1 {name=l28 lab=N0}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -440 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=l29 lab=SUM}
+C {devices/lab_pin.sym} 680 -440 0 0 {name=l30 lab=T1}
+C {devices/lab_pin.sym} 720 -440 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 720 -410 0 1 {name=l32 lab=N1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -440 0 0 {name=MS2 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l33 lab=SUM}
+C {devices/lab_pin.sym} 880 -440 0 0 {name=l34 lab=T2}
+C {devices/lab_pin.sym} 920 -440 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 920 -410 0 1 {name=l36 lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -440 0 0 {name=MS3 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l37 lab=SUM}
+C {devices/lab_pin.sym} 1080 -440 0 0 {name=l38 lab=T3}
+C {devices/lab_pin.sym} 1120 -440 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1120 -410 0 1 {name=l40 lab=N3}
+T {PMOS MIRROR} 300 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPD W=4 L=0.5 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode, 4 x 4 um: Vsg about 1.1 V leaves the DAC 0.4 V at 1.62 V and -40 C} 240 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l42 lab=SUM}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l44 lab=SUM}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPR W=4 L=0.5 nf=1 mult=6 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gain of 1.5 into the replica, 29.4 uA near mid code} 460 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l46 lab=SUM}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l48 lab=REP}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPV W=4 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {a quarter, 5 uA into the Vcas stack} 660 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=SUM}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l52 lab=VCAS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=4 L=0.5 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {a half, 10 uA for the follower sink's diode} 860 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SUM}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l56 lab=VB4}
+T {CASCODE GATE} 300 140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=MCB W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCA W=1 L=6 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of 1 x 2 um over 1 x 6 um at 5 uA: Vcas near 1.2 V so that M1 and MB sit at 0.35 V, tracking Vth} 360 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 210 0 1 {name=l57 lab=VCAS}
+C {devices/lab_pin.sym} 280 240 0 0 {name=l58 lab=VCAS}
+C {devices/lab_pin.sym} 320 240 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l60 lab=NX}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l61 lab=NX}
+C {devices/lab_pin.sym} 280 380 0 0 {name=l62 lab=VCAS}
+C {devices/lab_pin.sym} 320 380 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 320 410 0 1 {name=l64 lab=VSS}
+T {FOLLOWER SINK GATE} 800 140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=1 L=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one finger of the 120 in M4} 860 230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 210 0 1 {name=l65 lab=VB4}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l66 lab=VB4}
+C {devices/lab_pin.sym} 820 240 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l68 lab=VSS}
+T {BYPASS} -40 520 0 0 0.4 0.4 {}
+T {Vcas: six 30 x 30 um units, 10.9 pF, so M2's gate is quiet at RF} -40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CV1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 610 0 0 {name=l69 lab=VCAS}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l70 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 640 0 0 {name=CV2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 610 0 0 {name=l71 lab=VCAS}
+C {devices/lab_pin.sym} 100 670 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 640 0 0 {name=CV3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 610 0 0 {name=l73 lab=VCAS}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=CV4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 610 0 0 {name=l75 lab=VCAS}
+C {devices/lab_pin.sym} 300 670 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 640 0 0 {name=CV5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 610 0 0 {name=l77 lab=VCAS}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 640 0 0 {name=CV6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 610 0 0 {name=l79 lab=VCAS}
+C {devices/lab_pin.sym} 500 670 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 640 0 0 {name=CR model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {replica, 2 pF: filters the mirror's noise ahead of R_B} 660 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 610 0 0 {name=l81 lab=REP}
+C {devices/lab_pin.sym} 700 670 0 0 {name=l82 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 640 0 0 {name=CB4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {sink gate, 1 pF} 860 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 610 0 0 {name=l83 lab=VB4}
+C {devices/lab_pin.sym} 900 670 0 0 {name=l84 lab=VSS}
+T {WIRE LOADS} 1100 520 0 0 0.4 0.4 {}
+C {devices/capa.sym} 1100 640 0 0 {name=CWR m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {replica line to R_B estimate} 1130 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 610 0 0 {name=l85 lab=REP}
+C {devices/lab_pin.sym} 1100 670 0 0 {name=l86 lab=VSS}
+C {devices/iopin.sym} -300 -480 0 0 {name=p1 lab=IREF}
+C {devices/iopin.sym} -300 -460 0 0 {name=p2 lab=T0}
+C {devices/iopin.sym} -300 -440 0 0 {name=p3 lab=T1}
+C {devices/iopin.sym} -300 -420 0 0 {name=p4 lab=T2}
+C {devices/iopin.sym} -300 -400 0 0 {name=p5 lab=T3}
+C {devices/iopin.sym} -300 -380 0 0 {name=p6 lab=REP}
+C {devices/iopin.sym} -300 -360 0 0 {name=p7 lab=VCAS}
+C {devices/iopin.sym} -300 -340 0 0 {name=p8 lab=VB4}
+C {devices/iopin.sym} -300 -320 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -300 -300 0 0 {name=p10 lab=VSS}
