@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists sizing check test signoff pending clean $(BENCHES:%=bench-%)
+.PHONY: all netlists sizing check test signoff pending compression plots clean $(BENCHES:%=bench-%)
 
 all: netlists sizing
 
@@ -43,6 +43,15 @@ pending:
 # one bench at typical and default codes, while designing
 $(BENCHES:%=bench-%): bench-%: netlists
 	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,8
+
+# the transistor compression sweep at typical, after trim, for the model's fit
+compression: netlists
+	@mkdir -p build/compression
+	$(PYTHON) -m glass_ear.bench benches/compression.sp | tee build/compression/tt.txt
+
+# the datasheet's curves at typical; the PNGs are committed beside this generator
+plots: netlists
+	$(PYTHON) -m glass_ear.plots
 
 clean:
 	rm -rf build

@@ -380,6 +380,52 @@ def read_tone(results, corner, spice, cycles=64):
 
 
 TONE_BENCHES = ("tone",)
+# COMPRESSION
+
+COMPRESSION_LEVELS_DBM = (-60, -54, -48, -45, -42, -39, -36, -33, -30, -27, -24)
+COMPRESSION_RETURNS_V = (0.0, 1.0)
+COMPRESSION_SETTLE = 20e-9
+
+
+def source_emf(level_dbm, rs=50.0):
+    """EMF amplitude of a source whose available power is level_dbm."""
+    return float(np.sqrt(8 * rs * 1e-3 * 10 ** (level_dbm / 10)))
+
+
+def compression_sweep(spice, circuit, codes, out, cycles=64):
+    stop = COMPRESSION_SETTLE + cycles / F0
+    figures = {}
+    for mixer_return in COMPRESSION_RETURNS_V:
+        gains = []
+        for level in COMPRESSION_LEVELS_DBM:
+            circuit.hold_codes(*codes)
+            spice.command(f"alter vmixer_return dc = {mixer_return:g}")
+            spice.command(f"alter @vsource[sin] = [ 0 {source_emf(level):.6g} {F0:.8g} 0 ]")
+            tran = only(circuit.analysis(f"tran 10p {stop:.6g} 0 10p"), "tran")
+            time = np.real(need(tran, "time"))
+            start = time[-1] - cycles / F0
+            out_amp, out_phase = measure.tone_amplitude(time, np.real(need(tran, "v(out)")), F0, start, cycles)
+            in_amp, in_phase = measure.tone_amplitude(time, np.real(need(tran, "v(rfin)")), F0, start, cycles)
+            gain = measure.tone_gain_db(out_amp, in_amp)
+            phase = float(np.degrees(np.angle(np.exp(1j * (out_phase - in_phase)))))
+            gains.append(gain)
+            out([f"compression return_v={mixer_return:g} port_dbm={level} gain_db={gain:.5f} "
+                 f"phase_deg={phase:.4f} out_peak_mv={1e3 * out_amp:.3f}"])
+        tag = "gnd" if mixer_return == 0 else "1v"
+        figures[f"small_signal_gain_{tag}_db"] = gains[0]
+        figures[f"p1db_{tag}_dbm"] = one_db_point(COMPRESSION_LEVELS_DBM, gains)
+    return figures
+
+
+def one_db_point(levels, gains):
+    drop = gains[0] - np.asarray(gains)
+    above = np.nonzero(drop >= 1.0)[0]
+    if len(above) == 0:
+        raise BenchError(f"the gain drops only {drop.max():.2f} dB over the sweep")
+    k = above[0]
+    return float(np.interp(1.0, [drop[k - 1], drop[k]], [levels[k - 1], levels[k]]))
+
+
 READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kstab,
             "bias": read_bias, "power": read_power, "tone": read_tone}
 
@@ -388,7 +434,7 @@ READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kst
 
 def run(deck, codes=None, log=None):
     name = Path(deck).stem
-    if name not in READOUTS:
+    if name not in READOUTS and name != "compression":
         raise BenchError(f"no readout for bench {name}")
     title, body, control = read_deck(deck)
     if name in TONE_BENCHES:
@@ -422,6 +468,13 @@ def run(deck, codes=None, log=None):
     if name in TONE_BENCHES:
         spice.command("reset")
     circuit.hold_codes(*codes)
+
+    if name == "compression":
+        for line in control:
+            spice.command(line)
+        figures = compression_sweep(spice, circuit, codes, out)
+        out([f"{key} = {value:.6g}" for key, value in figures.items()])
+        return figures
 
     results = []
     for line in control:

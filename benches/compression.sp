@@ -1,0 +1,13 @@
+* glass-ear transistor compression sweep at 1.57542 GHz
+.include benches/board.spice
+
+* The bench runner steps the tone's amplitude and the mixer load's return
+* (0 V and 1 V) after the trim, and each tone starts from the operating point.
+vsource src 0 dc 0 ac 1 sin(0 0 1.57542g 0)
+
+.control
+set num_threads=1
+option reltol=1e-5
+save v(out) v(rfin)
+.endc
+.end

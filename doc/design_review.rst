@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and again in a second review of the plan and the specification. Each finding below states the failing case, its severity, the fix and what covers it now. Where the covering part is not built yet, the finding stands in ``signoff/pending`` under the part's key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bank was centred on Ct = 1/(w0^2 (Lg + Ls)) and ignored the pad, M1's Miller capacitance and the plate loads, so code 0 stayed above the needed Ct at the ss corners and the best S11 was -7.5 to -8.4 dB.
+     - blocks s11
+     - The sizing script solves the whole input network for Ct and Ls and takes Q_L from the port-to-gate gain. The bank's mid code sits on the typical Ct.
+     - ``s11`` row at every corner (CI). The trim's cap code at tt, printed by every trimmed bench, lies inside the range. The network solve's unit tests with known answers (``tests/test_sizing.py``, CI).
+   * - R2
+     - Off switches keep 12 to 25 % of their units, so a bank sized on drawn values spans less than +-20 % of Ct.
+     - misses a requirement
+     - Units are sized for the residue (15.4 fF drawn for a 10.2 fF effective step), and the project holds the span with its own row.
+     - ``bank_span`` row from the ``capbank`` bench at every corner, on the schematic (CI). Extracted once the bank is drawn.
+   * - R3
+     - With M2 and MBc on a supply, MBc runs in triode and MB's drain sits 0.2 to 0.48 V from M1's, so the replica misses M1's current at ff_cold.
+     - blocks bias
+     - Low-voltage cascode: Vcas from a two-device stack fed from the reference mirror, bypassed by 10.9 pF, drives M2 and MBc, and MB takes its gate from MBc's drain.
+     - ``bias`` row at every corner, with the bias bench's printed saturation margins of M1, M2, MB and MBc (CI). The crossing runs at ss_cold and at fast, hot and low supply have not been run yet (``crossings`` in the pending list).
+   * - R4
+     - An undamped tank of Q 8 and a grounded-body follower take the ss_hot gain to the 14 dB line.
+     - blocks gain and function
+     - The tank is de-Q'd by a kit poly resistor across Ld, and the follower's body is tied to its source in an isolated p-well.
+     - ``gain`` and ``function`` rows at ss_hot (CI).
+   * - R5
+     - A cubic fitted over the follower's clipping reads IIP3 about 4 dB low.
+     - blocks iip3
+     - IIP3 is the small-signal intercept, fitted only where OUT stays under 0.15 V peak, with each gain good to 0.005 dB and a test of the cubic law.
+     - The transistor compression sweep (``make compression``) reads each point after trim at reltol 1e-5. The fit, its unit tests and the two-tone cross-check come with the model (``model`` in the pending list).
+   * - R6
+     - A 100 pF DC block behind R_B gives a 2 us gate time constant, so a short power-up reads the current 35 to 45 % low.
+     - blocks bias and every trimmed row
+     - The board's DC block is 20 pF. Each bias code is held 3.5 us, more than eight times R_B (C_DC + Ct + Cpad), and the first for 12 us. A reading that drifts more than 0.1 % over its last tenth fails the run.
+     - ``bias`` row (CI). The trim's unit test with a drifting reading (``tests/cases/trim/bias_drift.txt``, CI).
+   * - R7
+     - Trim and measurement in separate ngspice starts draw different mismatch, and a failed meas inside a code loop passes as a reading.
+     - blocks every trimmed row
+     - One ngspice process a run, through the shared library: the trim and then the deck's analyses. Every reading carries its code, and a failed, missing, repeated or garbled reading is an error.
+     - Unit tests of the trim with failed, missing, repeated, garbled and stale readings (CI). ``bias_mismatch`` and ``function_mismatch`` rows, 20 samples each (CI).
+   * - R8
+     - Several model loads a run and the planted faults take CI past its 30-minute aim on two cores.
+     - costs the aim
+     - One model load a run, the 16 bias codes in one transient, and the tone bench on long power-up steps with short steps only during the tone.
+     - ``.ci/run`` prints the elapsed time of each stage, and the README records it.
+   * - R9
+     - The bench left the ground path ideal, while 1 nH more in it would take S11 at ff_cold to about -10 dB.
+     - costs s11 margin
+     - The board puts 0.2 nH on VSS, and Ls is sized with it. The same bond carried the ringing current of the supply decoupling into the input loop, which is why each decoupling unit has its own series poly.
+     - ``s11``, ``stability_k`` and ``stability_delta`` rows, which run with the board's ground path (CI).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The rows that the specification sets on the extracted core can pass on schematics, whose plates and wiring are estimates, while the drawn wiring pushes S11 above -10 dB.
+     - would release a missed row
+     - Once cascode, capbank and bias are drawn, each gets its layout key in the configuration, so that the nf, gain, s11 and kstab benches simulate the extracted netlist of the same run, and signoff names the view beside every figure.
+     - Not built yet (``layout`` in the pending list). Every figure is printed now as met on the schematic.
+   * - C2
+     - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
+     - could pass a missed row
+     - The model's fit takes a complex third-order coefficient from both amplitude and phase of the fundamental, and IIP3 from its magnitude. The two-tone cross-check gets a tolerance.
+     - The compression sweep already records the phase of OUT against RFIN at every point. The fit comes with the model (``model`` in the pending list).
+   * - C3
+     - A mixer biased near 1 V draws no DC from OUT, so a sink of 0.7 mA leaves the follower at 0.7 mA and its intercept near 1.6 V.
+     - could miss iip3
+     - M4 sinks 1.2 mA by itself (1.27 mA at tt), whether or not the mixer load draws DC.
+     - The ``power`` row counts the larger sink (CI). The compression sweep runs with the 2 kohm returned to ground and to 1 V.

@@ -1,0 +1,132 @@
+import math
+
+import numpy as np
+import pytest
+
+from glass_ear import bench
+
+CORNER = {"name": "hot", "vdd": 1.62, "temp": 85.0, "lines": [".include header.spice"]}
+
+
+# DECK
+
+def write(tmp_path, text, name="deck.sp"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_deck_split(tmp_path):
+    deck = write(tmp_path, "* title\nr1 a 0 1k\n.control\nset num_threads=1\n* note\nop\n.endc\n.end\nignored\n")
+    title, body, control = bench.read_deck(deck)
+    assert title == "* title"
+    assert body == ["r1 a 0 1k"]
+    assert control == ["set num_threads=1", "op"]
+
+
+def test_deck_without_title_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_deck(write(tmp_path, "r1 a 0 1k\n.end\n"))
+
+
+def test_compose_sets_corner_temperature():
+    lines = bench.compose("* t", ["x", ".param temp_c=27", "y"], CORNER)
+    assert ".param temp_c=85" in lines
+    assert lines[1] == ".include header.spice"
+    assert lines[-1] == ".end"
+
+
+def test_compose_needs_temperature_parameter():
+    with pytest.raises(bench.BenchError):
+        bench.compose("* t", ["x"], CORNER)
+
+
+def test_board_has_the_temperature_parameter():
+    title, body, control = bench.read_deck(bench.ROOT / "benches" / "nf.sp")
+    assert any(line.startswith(".param temp_c=") for line in body)
+
+
+# TONE
+
+def test_source_emf_of_minus_40_dbm():
+    # 0.1 uW available from 50 ohm: EMF amplitude sqrt(8 R P)
+    assert bench.source_emf(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert bench.source_emf(-34) / bench.source_emf(-40) == pytest.approx(10 ** (6 / 20))
+
+
+def test_tone_source_vertices():
+    line = bench.tone_source("vsource src 0 dc 0 ac 1 pwl(0 0 1u 0)")
+    assert line.startswith("vsource src 0 dc 0 ac 1 pwl(0 0 ")
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[1] == pytest.approx(bench.TONE_START)
+    assert times[-1] == pytest.approx(bench.TONE_STOP, abs=1 / bench.F0 / bench.TONE_POINTS)
+    assert max(levels) == pytest.approx(bench.TONE_EMF, rel=1e-3)
+    assert np.diff(times[1:]).max() == pytest.approx(1 / bench.F0 / bench.TONE_POINTS, rel=1e-6)
+
+
+def test_tone_source_refuses_other_lines():
+    with pytest.raises(bench.BenchError):
+        bench.tone_source("vother src 0 dc 0")
+
+
+# COMPRESSION
+
+def test_one_db_point_interpolates():
+    levels = [-60, -50, -40, -30]
+    assert bench.one_db_point(levels, [20.0, 19.9, 19.5, 18.5]) == pytest.approx(-35.0)
+
+
+def test_one_db_point_needs_compression():
+    with pytest.raises(bench.BenchError):
+        bench.one_db_point([-60, -50], [20.0, 19.8])
+
+
+# READOUTS
+
+def matched_sweep(zin, freq):
+    # source EMF 1 V behind 50 ohm into zin: V(port) = zin / (zin + 50)
+    return {"frequency": freq, "port": zin / (zin + 50), "src": np.ones_like(freq, dtype=complex)}
+
+
+def test_s11_readout_known_load():
+    freq = np.linspace(1.565e9, 1.585e9, 5)
+    # 100 ohm gives |S11| = 1/3 and 150 ohm 1/2, which is the worst
+    zin = np.array([100, 100, 55, 100, 150], dtype=complex)
+    figures = bench.read_s11([matched_sweep(zin, freq)], CORNER, None)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(100 / 200))
+    assert figures["s11_db"] == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_s11_readout_worst_in_both_orders():
+    freq = np.linspace(1.565e9, 1.585e9, 3)
+    for zin in ([55, 60, 100], [100, 60, 55]):
+        figures = bench.read_s11([matched_sweep(np.array(zin, dtype=complex), freq)], CORNER, None)
+        assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3))
+
+
+def test_kstab_readout_attenuator():
+    # a matched 6 dB attenuator: S11 = S22 = 0, S21 = S12 = 1/2, K = (1 + 1/16) / (1/2)
+    freq = np.geomspace(0.1e9, 10e9, 9)
+    half = np.full(9, 0.5, dtype=complex)
+    forward = {"frequency": freq, "port": np.full(9, 0.5, dtype=complex), "p2": half / 2}
+    reverse = {"frequency": freq, "port": half / 2, "p2": np.full(9, 0.5, dtype=complex)}
+    figures = bench.read_kstab([forward, reverse], CORNER, None)
+    assert figures["k_min"] == pytest.approx((1 + 1 / 16) / 0.5)
+    assert figures["delta_max"] == pytest.approx(0.25)
+
+
+def test_kstab_readout_needs_both_sweeps():
+    freq = np.geomspace(0.1e9, 10e9, 3)
+    one = {"frequency": freq, "port": np.ones(3, dtype=complex), "p2": np.ones(3, dtype=complex)}
+    with pytest.raises(bench.BenchError):
+        bench.read_kstab([one], CORNER, None)
+
+
+def test_vector_names():
+    vectors = {"out": np.ones(2), "vsupply_rf#branch": np.ones(2)}
+    assert bench.need(vectors, "v(out)") is vectors["out"]
+    assert bench.need(vectors, "i(vsupply_rf)") is vectors["vsupply_rf#branch"]
+    with pytest.raises(bench.BenchError):
+        bench.need(vectors, "v(missing)")

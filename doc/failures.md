@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+## Replica ratio off by 25 %
+- Seen: M1 drew 3.12 mA against 2.5 mA expected from a 1:60 replica (ngspice op, tt).
+- Cause: M1 was one device of 60 fingers (W = 120 um, nf = 60) and MB one finger. Without the hsa compatibility mode ngspice picks the model bin from the total width, so M1 ran on the 7 um and up bin and MB on the 1 to 3 um bin. A 6 um device of 3 fingers even stopped with a negative mobility.
+- Fix: every finger is its own nf = 1 device, repeated with the kit's mult, so that M1, M2 and their replica share one bin in either mode.
+
+## Cascode gate too low
+- Seen: with the first Vcas stack (1 x 1 um over 1 x 4 um) Vcas sat at 1.08 V and M1's drain at 0.26 V, and the cascode current was 15 % below the replica ratio.
+- Cause: M1 at L = 0.15 um has a strong drain-voltage dependence near 0.25 V, and the replica's drain sat 48 mV lower than M1's.
+- Fix: a 1 x 2 um over 1 x 6 um stack, Vcas 1.2 V, which puts both drains near 0.35 V.
+
+## DAC headroom from the PMOS mirror
+- Seen: the PMOS diode of 4 x (2 um / 1 um) needed a Vsg of 1.25 V, which leaves the DAC's NMOS branches under 0.4 V at 1.62 V and -40 C.
+- Cause: pfet_01v8 has a threshold near 0.98 V, and the mirror ran at a high current density.
+- Fix: 4 um / 0.5 um fingers, which bring the diode to about 1.1 V.
+
+## Tank tuned high
+- Seen: the gain peaked at 1.68 GHz (ac, tt).
+- Cause: the drain node carried less capacitance than estimated.
+- Fix: the tank MIM went from 17 um to 18.4 um square, which centres the peak on 1.575 GHz.
+
+## Negative input resistance near the supply resonances
+- Seen: Rollett K fell to -3.3 at 0.67 GHz and to -0.3 at 0.89 GHz, with |S11| above 1 (kstab bench, fixed codes, tt).
+- Cause: the 1 nH supply bonds resonate with the on-chip decoupling (52 pF on VDD_RF, 26 pF on VDD). The ringing current returns through the 0.2 nH ground bond, which is also part of the degeneration, and feeds back into the input loop. With the ground bond made ideal the circuit was stable, and a gate stopper on the follower made no difference.
+- Fix: each decoupling unit has its own series poly (16 ohm on each VDD_RF unit, 12 ohm on each VDD unit), close to sqrt(L/C) for the bank. K now stays above 1.7 from 0.1 to 10 GHz at tt.
+
+## Cap code at the bottom of the range
+- Seen: after M1 went from 120 um to the sizing script's 170 um, the trim picked cap code 0 with -11.6 dB worst S11.
+- Cause: the wider M1 brings about 30 fF more of its own capacitance, and the bank still carried a fixed 107 fF MIM.
+- Fix: the fixed MIM was removed, so the bank is only its four switched bits. The trim now picks code 7 at tt.
+
+## Bias readings that drifted
+- Seen: the trim refused readings whose drift was up to 0.56 %, scattered from code to code.
+- Cause: two faults in the bench. The code sources' PWL went straight from one code's level to the next, so the code lines ramped over the whole hold. Once that was mended, the supply current still alternated by 0.07 % from one time step to the next, which is the ringing of trapezoidal integration, and a drift taken from two single samples read that ringing.
+- Fix: every code step holds the old level up to the edge, and the drift is taken from the means of the two halves of the last tenth, which the ringing does not move. Tightening reltol to 1e-4 or using gear integration did not finish the walk in ten minutes.
+
+## Tone bench too slow
+- Seen: the tone bench took over four minutes for one run.
+- Cause: without a maximum step, ngspice limits the step to the 10 ps print step over the whole 14 us power-up.
+- Fix: the tone is written into the netlist as a sampled sine, whose vertices are breakpoints, so the power-up runs on 10 ns steps and the tone on steps of about 10 ps. The trim silences the source with an alter, which also drops the breakpoints, and a reset brings the tone back afterwards.
