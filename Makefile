@@ -42,7 +42,7 @@ pending:
 
 # one bench at typical and default codes, while designing
 $(BENCHES:%=bench-%): bench-%: netlists
-	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,8
+	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 6,7
 
 # the transistor compression sweep at typical, after trim, for the model's fit
 compression: netlists

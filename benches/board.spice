@@ -5,7 +5,7 @@
 * The bench runner rewrites temp_c to the corner's temperature, so that the
 * source resistor stays at 290 K and the noise figure is referred to 290 K.
 .param temp_c=27
-.param bias_code=7 cap_code=8
+.param bias_code=6 cap_code=7
 .param bias_b0={bias_code%2} bias_b1={floor(bias_code/2)%2} bias_b2={floor(bias_code/4)%2} bias_b3={floor(bias_code/8)%2}
 .param cap_b0={cap_code%2} cap_b1={floor(cap_code/2)%2} cap_b2={floor(cap_code/4)%2} cap_b3={floor(cap_code/8)%2}
 

@@ -12,32 +12,32 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
 T {TRIM DAC} 300 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=1 nf=1 mult=26 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {26 units: 0.81 of nominal at code 0, 1.28 at code 15} 260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=1 nf=1 mult=20 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {20 units: 0.63 of nominal at code 0, 1.56 at code 15, wide enough for the replica's mismatch on top of the corners} 260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=SUM}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {LSB, 1 unit, 3 % of nominal} 460 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LSB, 2 units, 6.25 % of nominal: the pick lands within 3.1 % of target} 460 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l9 lab=N0}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 units} 660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 units} 860 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units} 860 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l17 lab=N2}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=IREF}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MSB, 8 units} 1060 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=1 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MSB, 16 units} 1060 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l21 lab=N3}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l23 lab=VSS}
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l42 lab=SUM}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l44 lab=SUM}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPR W=4 L=0.5 nf=1 mult=6 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {gain of 1.5 into the replica, 29.4 uA near mid code} 460 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPR W=4 L=0.5 nf=1 mult=24 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gain of 6 into the four-finger replica, 118 uA at code 6} 460 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l46 lab=SUM}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l47 lab=VDD}

@@ -18,14 +18,14 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l8 lab=S}
 T {REPLICA} 560 -380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MBC W=2 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one finger of M2, 1:85} 660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MBC W=2 L=0.15 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four fingers of M2, 4:85} 660 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l9 lab=REP}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l10 lab=VCAS}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l12 lab=RMID}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MB W=2 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one finger of M1, 1:85, drawn in the same finger array} 660 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MB W=2 L=0.15 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four fingers of M1, 4:85, in the same finger array: one finger's threshold mismatch moved the current 9 % per sigma, four halve it} 660 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l13 lab=RMID}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l14 lab=REP}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l15 lab=VSS}

@@ -30,7 +30,7 @@ def sweep(deck, codes, lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.plots")
-    parser.add_argument("--codes", default="8,7", help="BIAS,CAP held for the plots")
+    parser.add_argument("--codes", default="6,7", help="BIAS,CAP held for the plots")
     parser.add_argument("--out", type=Path, default=bench.ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
     codes = tuple(int(value) for value in args.codes.split(","))

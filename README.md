@@ -31,7 +31,7 @@ make check    # unit tests, signoff run on every configuration in signoff/, and 
 
 The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem and the SKY130 kit under `PDK_ROOT`.
 
-While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make bench-nf` (and the other bench names) runs a bench at typical with the codes held at 8 and 7 and no trim. `make compression` runs the transistor compression sweep at typical after trim, and `make plots` redraws the datasheet's curves in `doc/plots/`.
+While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make bench-nf` (and the other bench names) runs a bench at typical with bias code 6 and cap code 7 held and no trim. `make compression` runs the transistor compression sweep at typical after trim, and `make plots` redraws the datasheet's curves in `doc/plots/`.
 
 ## Layout of the repository
 

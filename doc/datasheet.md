@@ -28,7 +28,7 @@ All figures below are from the schematic: the leaf cells are not drawn yet, so n
 
 ## Trim
 
-The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by about 3 % of nominal, and a cap code steps Ct by about 10 fF.
+The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 6.25 % of nominal, and a cap code steps Ct by about 10 fF.
 
 ## Performance
 
@@ -36,7 +36,7 @@ DATASHEET_TABLE
 
 ## Curves
 
-The curves are at tt with bias code 8 and cap code 7, which is what the trim picks at tt. They were drawn by `make plots` (`python/glass_ear/plots.py`) on the schematic.
+The curves are at tt with bias code 6 and cap code 7, which is what the trim picks at tt. They were drawn by `make plots` (`python/glass_ear/plots.py`) on the schematic.
 
 ![S11 and gain at tt](plots/match_gain_tt.png)
 

@@ -41,3 +41,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the tone bench took over four minutes for one run.
 - Cause: without a maximum step, ngspice limits the step to the 10 ps print step over the whole 14 us power-up.
 - Fix: the tone is written into the netlist as a sampled sine, whose vertices are breakpoints, so the power-up runs on 10 ns steps and the tone on steps of about 10 ps. The trim silences the source with an alter, which also drops the breakpoints, and a reset brings the tone back afterwards.
+
+## Bias code at the top of the range at ss_cold
+- Seen: with a DAC base of 24 units the trim picked bias code 15 at ss_cold, the end of the range (signoff run of the first cut, schematic).
+- Cause: ss_cold needs about 1.25 of nominal reference current, and a base of 24 units with a 1-unit LSB topped out at 1.22.
+- Fix: the base went to 26 units, which moved the tt pick to code 6.
+
+## Mismatch beyond the bias DAC's range
+- Seen: with a base of 26 units and a 1-unit LSB (0.81 to 1.28 of nominal), one of 20 mismatch samples at tt railed at code 0 with 3.0 mA, and the trim's picks spread with a sigma of 2.7 codes (`signoff sim signoff/lna.toml bias --corner tt`, schematic).
+- Cause: the replica MB is one finger of 2 x 0.15 um, so its threshold mismatch moves the mirrored current by about 9 % per sigma. The DAC had been sized for the corners and the reference's spread alone.
+- Fix: two changes. The replica is now four fingers of M1 and four of M2 (4:85), fed 118 uA at code 6 by a PMOS mirror gain of 6, which halves its mismatch for 0.16 mW more. The DAC has a base of 20 units and a 2-unit LSB, so it spans 0.63 to 1.56 of nominal in steps of 6.25 %, and the pick lands within about 3 % of 2.5 mA. With both, the 20 samples at tt picked codes 3 to 7 (sigma 1.0 code) and read 2.41 to 2.58 mA (same command, schematic).
