@@ -39,7 +39,7 @@ First review
      - A cubic fitted over the follower's clipping reads IIP3 about 4 dB low.
      - blocks iip3
      - IIP3 is the small-signal intercept, fitted only where OUT stays under 0.15 V peak, with each gain good to 0.005 dB and a test of the cubic law.
-     - The transistor compression sweep (``make compression``) reads each point after trim at reltol 1e-5. The fit, its unit tests and the two-tone cross-check come with the model (``model`` in the pending list).
+     - The transistor compression sweep (``make compression``) reads each point after trim at reltol 1e-4, from a powered-up operating point, with the gain referred to the source's EMF. The fit, its unit tests and the two-tone cross-check come with the model (``model`` in the pending list).
    * - R6
      - A 100 pF DC block behind R_B gives a 2 us gate time constant, so a short power-up reads the current 35 to 45 % low.
      - blocks bias and every trimmed row
@@ -82,9 +82,9 @@ Second review
      - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
      - could pass a missed row
      - The model's fit takes a complex third-order coefficient from both amplitude and phase of the fundamental, and IIP3 from its magnitude. The two-tone cross-check gets a tolerance.
-     - The compression sweep already records the phase of OUT against RFIN at every point. The fit comes with the model (``model`` in the pending list).
+     - The compression sweep records the phase of OUT against the source at every point. A trial fit to the sweep at tt shows the case: with the load returned to ground, the gain droop alone reads -14.3 dBm and the complex coefficient -21.3 dBm. The fit comes with the model (``model`` in the pending list).
    * - C3
      - A mixer biased near 1 V draws no DC from OUT, so a sink of 0.7 mA leaves the follower at 0.7 mA and its intercept near 1.6 V.
      - could miss iip3
      - M4 sinks 1.2 mA by itself (1.27 mA at tt), whether or not the mixer load draws DC.
-     - The ``power`` row counts the larger sink (CI). The compression sweep runs with the 2 kohm returned to ground and to 1 V.
+     - The ``power`` row counts the larger sink (CI). The compression sweep runs with the 2 kohm returned to ground and to 1 V (``make compression``). At tt the 1 V return still costs 2.9 dB of P1dB (-34.4 against -31.5 dBm), and a trial fit puts IIP3 near -24 dBm, so the row is open with the model (``lna:spec:iip3`` in the pending list).

@@ -143,6 +143,24 @@ class Circuit:
                 self.spice.command(f"alter {name} dc = {level:g}")
                 self.spice.command(f"alter @{name}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
 
+    def hold_steady(self, bias, cap):
+        """Flat supplies, reference and codes from t = 0, so a transient starts powered up."""
+        bias_bits, cap_bits = trim.code_bits(bias, cap)
+        levels = {"vsupply": self.vdd, "vsupply_rf": self.vdd, "iref": self.dc_value("iref")}
+        for prefix, bits in (("vbias", bias_bits), ("vcap", cap_bits)):
+            for index, level in enumerate(self.levels(bits)):
+                levels[f"{prefix}{index}"] = level
+        for name, level in levels.items():
+            self.spice.command(f"alter {name} dc = {level:g}")
+            self.spice.command(f"alter @{name}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+
+    def dc_value(self, source):
+        printed = self.spice.command(f"print @{source}[dc]")
+        match = re.fullmatch(rf"@{source}\[dc\]\s*=\s*(\S+)", printed[0].strip()) if len(printed) == 1 else None
+        if not match:
+            raise BenchError(f"unreadable DC value of {source}: {printed}")
+        return float(match.group(1))
+
     def analysis(self, line):
         before = set(self.plots())
         self.spice.command(line)
@@ -382,7 +400,9 @@ def read_tone(results, corner, spice, cycles=64):
 TONE_BENCHES = ("tone",)
 # COMPRESSION
 
-COMPRESSION_LEVELS_DBM = (-60, -54, -48, -45, -42, -39, -36, -33, -30, -27, -24)
+# At -27 dBm the drain swings so far that ngspice stops on a vanishing time step,
+# and the gain is down 1.6 dB by -30 dBm, so the sweep ends there.
+COMPRESSION_LEVELS_DBM = (-60, -54, -48, -45, -42, -39, -36, -34.5, -33, -31.5, -30)
 COMPRESSION_RETURNS_V = (0.0, 1.0)
 COMPRESSION_SETTLE = 20e-9
 
@@ -398,16 +418,19 @@ def compression_sweep(spice, circuit, codes, out, cycles=64):
     for mixer_return in COMPRESSION_RETURNS_V:
         gains = []
         for level in COMPRESSION_LEVELS_DBM:
-            circuit.hold_codes(*codes)
+            circuit.hold_steady(*codes)
             spice.command(f"alter vmixer_return dc = {mixer_return:g}")
             spice.command(f"alter @vsource[sin] = [ 0 {source_emf(level):.6g} {F0:.8g} 0 ]")
             tran = only(circuit.analysis(f"tran 10p {stop:.6g} 0 10p"), "tran")
             time = np.real(need(tran, "time"))
             start = time[-1] - cycles / F0
             out_amp, out_phase = measure.tone_amplitude(time, np.real(need(tran, "v(out)")), F0, start, cycles)
-            in_amp, in_phase = measure.tone_amplitude(time, np.real(need(tran, "v(rfin)")), F0, start, cycles)
-            gain = measure.tone_gain_db(out_amp, in_amp)
-            phase = float(np.degrees(np.angle(np.exp(1j * (out_phase - in_phase)))))
+
+            # Referred to the source's EMF, a sine of phase -90 degrees as a cosine. At the
+            # low levels RFIN swings about 1 mV on 0.83 V, under the solver's tolerance, and
+            # a gain taken from it scattered by 0.1 dB.
+            gain = measure.tone_gain_db(out_amp, source_emf(level))
+            phase = float(np.degrees(np.angle(np.exp(1j * (out_phase + np.pi / 2)))))
             gains.append(gain)
             out([f"compression return_v={mixer_return:g} port_dbm={level} gain_db={gain:.5f} "
                  f"phase_deg={phase:.4f} out_peak_mv={1e3 * out_amp:.3f}"])

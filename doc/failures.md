@@ -51,3 +51,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: with a base of 26 units and a 1-unit LSB (0.81 to 1.28 of nominal), one of 20 mismatch samples at tt railed at code 0 with 3.0 mA, and the trim's picks spread with a sigma of 2.7 codes (`signoff sim signoff/lna.toml bias --corner tt`, schematic).
 - Cause: the replica MB is one finger of 2 x 0.15 um, so its threshold mismatch moves the mirrored current by about 9 % per sigma. The DAC had been sized for the corners and the reference's spread alone.
 - Fix: two changes. The replica is now four fingers of M1 and four of M2 (4:85), fed 118 uA at code 6 by a PMOS mirror gain of 6, which halves its mismatch for 0.16 mW more. The DAC has a base of 20 units and a 2-unit LSB, so it spans 0.63 to 1.56 of nominal in steps of 6.25 %, and the pick lands within about 3 % of 2.5 mA. With both, the 20 samples at tt picked codes 3 to 7 (sigma 1.0 code) and read 2.41 to 2.58 mA (same command, schematic).
+
+## Compression sweep on an unpowered circuit
+- Seen: the first `make compression` read a gain of -47 dB at every level.
+- Cause: the board ramps the supplies, the reference and the code lines from 0 V over 1 us, and each 60 ns transient of the sweep started from that ramp's t = 0, so the circuit was off.
+- Fix: before each level the runner holds the supplies, IREF and the codes flat at their DC values from t = 0, so the transient starts from the powered-up operating point.
+
+## Compression sweep too slow and too noisy at low levels
+- Seen: at reltol 1e-5 one 60 ns level took 477 s. At the default reltol the gain at -60 dBm moved by 0.1 dB with the tolerances and the settling time, while AC gave 21.19 dB from RFIN to OUT.
+- Cause: at 1e-5 the trapezoidal ringing held the step near 0.1 ps. The scatter came from RFIN, whose 1.4 mV swing sits on 0.83 V and so under the solver's voltage tolerance.
+- Fix: reltol 1e-4, and the gain taken from the source's EMF, which is exact, to OUT.
