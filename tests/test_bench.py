@@ -130,3 +130,32 @@ def test_vector_names():
     assert bench.need(vectors, "i(vsupply_rf)") is vectors["vsupply_rf#branch"]
     with pytest.raises(bench.BenchError):
         bench.need(vectors, "v(missing)")
+
+
+# STEADY HOLD
+
+class PrintingSpice:
+    def __init__(self, printed):
+        self.printed = printed
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return self.printed if text.startswith("print") else []
+
+
+def test_steady_hold_flattens_every_source():
+    spice = PrintingSpice(["@iref[dc] = 2.000000e-05"])
+    bench.Circuit(spice, 1.62).hold_steady(6, 9)
+    assert "alter @iref[pwl] = [ 0 2e-05 1 2e-05 ]" in spice.commands
+    assert "alter @vsupply_rf[pwl] = [ 0 1.62 1 1.62 ]" in spice.commands
+    assert "alter @vbias0[pwl] = [ 0 0 1 0 ]" in spice.commands
+    assert "alter @vbias1[pwl] = [ 0 1.62 1 1.62 ]" in spice.commands
+    assert "alter @vcap3[pwl] = [ 0 1.62 1 1.62 ]" in spice.commands
+    assert "alter @vcap1[pwl] = [ 0 0 1 0 ]" in spice.commands
+
+
+@pytest.mark.parametrize("printed", [[], ["@iref[dc] = ?"], ["@vdd[dc] = 1.8"], ["@iref[dc] = 2e-05", "@iref[dc] = 2e-05"]])
+def test_steady_hold_refuses_unread_reference(printed):
+    with pytest.raises(bench.BenchError):
+        bench.Circuit(PrintingSpice(printed), 1.8).hold_steady(6, 7)

@@ -156,7 +156,7 @@ class Circuit:
 
     def dc_value(self, source):
         printed = self.spice.command(f"print @{source}[dc]")
-        match = re.fullmatch(rf"@{source}\[dc\]\s*=\s*(\S+)", printed[0].strip()) if len(printed) == 1 else None
+        match = re.fullmatch(rf"@{source}\[dc\]\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", printed[0].strip()) if len(printed) == 1 else None
         if not match:
             raise BenchError(f"unreadable DC value of {source}: {printed}")
         return float(match.group(1))
