@@ -54,7 +54,7 @@ First review
      - Several model loads a run and the planted faults take CI past its 30-minute aim on two cores.
      - costs the aim
      - One model load a run, the 16 bias codes in one transient, and the tone bench on long power-up steps with short steps only during the tone.
-     - ``.ci/run`` prints the elapsed time of each stage, and the README records it.
+     - ``.ci/run`` prints the elapsed time of each stage. CI has not been timed on two cores yet, so the 30-minute aim is not shown.
    * - R9
      - The bench left the ground path ideal, while 1 nH more in it would take S11 at ff_cold to about -10 dB.
      - costs s11 margin

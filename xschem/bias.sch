@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l46 lab=SUM}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l48 lab=REP}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPV W=4 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {a quarter, 5 uA into the Vcas stack} 660 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPV W=4 L=0.5 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {equal to the diode, 20 uA into the Vcas stack, so the 10.9 pF bypass charges in about 0.7 us} 660 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=SUM}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=VDD}
@@ -89,9 +89,9 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SUM}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l56 lab=VB4}
 T {CASCODE GATE} 300 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=MCB W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCA W=1 L=6 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {stack of 1 x 2 um over 1 x 6 um at 5 uA: Vcas near 1.2 V so that M1 and MB sit at 0.35 V, tracking Vth} 360 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=MCB W=1 L=2 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCA W=1 L=6 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack of 4 x (1 x 2 um) over 4 x (1 x 6 um) at 20 uA: Vcas near 1.2 V so that M1 and MB sit at 0.35 V, tracking Vth} 360 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l57 lab=VCAS}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l58 lab=VCAS}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l59 lab=VSS}

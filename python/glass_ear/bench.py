@@ -398,6 +398,8 @@ def read_tone(results, corner, spice, cycles=64):
 
 
 TONE_BENCHES = ("tone",)
+PORT_BENCHES = ("kstab",)
+PORT_RESISTOR = "rport2"
 # COMPRESSION
 
 # At -27 dBm the drain swings so far that ngspice stops on a vanishing time step,
@@ -482,8 +484,14 @@ def run(deck, codes=None, log=None):
         spice.command("alter @vsource[pwl] = [ 0 0 1 0 ]")
     bias_pick = None
     if codes is None:
+        # The output port is lifted during the trim, so the codes are the ones
+        # picked with the mixer load alone, as on the chip.
+        if name in PORT_BENCHES:
+            spice.command(f"alter {PORT_RESISTOR} = 1e12")
         bias_pick, cap_pick = run_trim(circuit, out)
         codes = (bias_pick.code, cap_pick.code)
+        if name in PORT_BENCHES:
+            spice.command(f"alter {PORT_RESISTOR} = 50")
         if name not in ("bias", "power", "tone"):
             out([f"icas_quiescent_ma = {bias_pick.value * 1e3:.5g}"])
     else:

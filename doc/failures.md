@@ -61,3 +61,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: at reltol 1e-5 one 60 ns level took 477 s. At the default reltol the gain at -60 dBm moved by 0.1 dB with the tolerances and the settling time, while AC gave 21.19 dB from RFIN to OUT.
 - Cause: at 1e-5 the trapezoidal ringing held the step near 0.1 ps. The scatter came from RFIN, whose 1.4 mV swing sits on 0.83 V and so under the solver's voltage tolerance.
 - Fix: reltol 1e-4, and the gain taken from the source's EMF, which is exact, to OUT.
+
+## Slow start of the cascode gate
+- Seen: one mismatch sample of the bias bench at ss_cold took about 20 minutes, against 3 to 7 for the others and a 20-minute limit on the run (`signoff sim signoff/lna.toml bias --corner ss_cold`, schematic).
+- Cause: the Vcas stack ran on a quarter of the DAC current, 5 uA at mid code, and took several microseconds to charge its 10.9 pF bypass. Until Vcas rose, M2 and MBc were off, the replica's 118 uA drove its gate and M1's gate to VDD, and ngspice crept through that state on steps of 10 to 20 ps. The gate also came down from VDD with a current surge once M2 turned on.
+- Fix: the stack's mirror branch went from one PMOS unit to four and the stack to four parallel copies, 20 uA at the same current density. Vcas now settles in about 0.7 us at the same voltage, the saturation margins did not move, and the bias bench runs in 14 s at tt and 66 s at ss_cold with its 20 samples.
