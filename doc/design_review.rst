@@ -82,7 +82,7 @@ Second review
      - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
      - could pass a missed row
      - The model's fit takes a complex third-order coefficient from both amplitude and phase of the fundamental, and IIP3 from its magnitude. The two-tone cross-check gets a tolerance.
-     - The compression sweep records the phase of OUT against the source at every point. A trial fit to the sweep at tt shows the case: with the load returned to ground, the gain droop alone reads -14.3 dBm and the complex coefficient -21.3 dBm. The fit comes with the model (``model`` in the pending list).
+     - The compression sweep records the phase of OUT against the source at every point. A trial fit to the sweep at tt shows the case: with the load returned to ground, two runs read -14.3 and -18.4 dBm from the gain droop alone and -21.3 and -22.3 dBm from the complex coefficient. The spread comes from the scatter of the low-level points, which the droop alone feels most. The fit comes with the model (``model`` in the pending list).
    * - C3
      - A mixer biased near 1 V draws no DC from OUT, so a sink of 0.7 mA leaves the follower at 0.7 mA and its intercept near 1.6 V.
      - could miss iip3

@@ -20,7 +20,26 @@ glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at tran
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic. The leaf cells are not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Each figure was made by `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench and one corner a run, on 2026-12-24 at commit 69e3bd4, after the trim. Mismatch rows give the spread or the worst of 20 fixed-seed samples. The CI's `signoff run` makes these figures again on every landing.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.34 | 1.73 | 1.07 | 1.00 |
+| Gain, RFIN to mixer load (dB) | at least 14 | 21.19 | 18.87 | 20.58 | 21.30 |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -15.8 | -18.8 | -22.5 | -14.3 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.74 | 2.04 | 1.72 | 1.58 |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.68 | 0.73 | 0.68 | 0.63 |
+| Cascode current (mA) | 2.35 to 2.65 | 2.534 | 2.481 | 2.522 | 2.529 |
+| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.410 to 2.579 | 2.433 to 2.562 | 2.441 to 2.562 | 2.423 to 2.607 |
+| Tone gain after power-up (dB) | at least 14 | 21.07 | 18.74 | 20.43 | 21.26 |
+| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 20.79 | 18.59 | 20.01 | 21.04 |
+| Power (mW) | at most 12, tt | 7.87 | | | |
+| Bank span against mid-code Ct (%) | at least 40 (project row) | 60.5 | 67.3 | 66.9 | 54.1 |
+| Trim codes, bias / cap | inside 0 to 15 | 6 / 7 | 8 / 6 | 10 / 6 | 4 / 11 |
+| IIP3 (dBm) | at least -14, tt | not built (model) | | | |
+| Model gain error (dB) | at most 1 | not built (model) | | | |
+
+IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The transistor compression sweep (`make compression`, tt, schematic) reads a 1 dB compression point of -31.6 dBm with the mixer load returned to ground and -34.3 dBm with it returned to 1 V, and a trial fit to it puts IIP3 well below the limit, as the pending list records.
 
 ## Use
 
