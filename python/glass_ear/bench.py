@@ -135,21 +135,23 @@ class Circuit:
     def levels(self, bits):
         return [self.vdd * bit for bit in bits]
 
-    def hold_codes(self, bias, cap):
+    def code_levels(self, bias, cap):
         bias_bits, cap_bits = trim.code_bits(bias, cap)
-        for prefix, bits in (("vbias", bias_bits), ("vcap", cap_bits)):
-            for index, level in enumerate(self.levels(bits)):
-                name = f"{prefix}{index}"
-                self.spice.command(f"alter {name} dc = {level:g}")
-                self.spice.command(f"alter @{name}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
-
-    def hold_steady(self, bias, cap):
-        """Flat supplies, reference and codes from t = 0, so a transient starts powered up."""
-        bias_bits, cap_bits = trim.code_bits(bias, cap)
-        levels = {"vsupply": self.vdd, "vsupply_rf": self.vdd, "iref": self.dc_value("iref")}
+        levels = {}
         for prefix, bits in (("vbias", bias_bits), ("vcap", cap_bits)):
             for index, level in enumerate(self.levels(bits)):
                 levels[f"{prefix}{index}"] = level
+        return levels
+
+    def hold_codes(self, bias, cap):
+        for name, level in self.code_levels(bias, cap).items():
+            self.spice.command(f"alter {name} dc = {level:g}")
+            self.spice.command(f"alter @{name}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
+
+    def hold_steady(self, bias, cap):
+        """Flat supplies, reference and codes from t = 0, so a transient starts powered up."""
+        levels = {"vsupply": self.vdd, "vsupply_rf": self.vdd, "iref": self.dc_value("iref")}
+        levels.update(self.code_levels(bias, cap))
         for name, level in levels.items():
             self.spice.command(f"alter {name} dc = {level:g}")
             self.spice.command(f"alter @{name}[pwl] = [ 0 {level:g} 1 {level:g} ]")
@@ -302,9 +304,19 @@ def read_gain(results, corner, spice):
     return {"gain_db": measure.db20(float(np.interp(1.575e9, freq, gain)))}
 
 
+def input_reflection(ac):
+    return 2 * need(ac, "v(port)") / need(ac, "v(src)") - 1
+
+
+def two_port(forward, reverse):
+    """S11, S12, S21 and S22 from a sweep driven at port 1 and one driven at port 2, each at 1 V EMF."""
+    return (2 * need(forward, "v(port)") - 1, 2 * need(reverse, "v(port)"),
+            2 * need(forward, "v(p2)"), 2 * need(reverse, "v(p2)") - 1)
+
+
 def read_s11(results, corner, spice):
     ac = single_ac(results)
-    s11 = 2 * need(ac, "v(port)") / need(ac, "v(src)") - 1
+    s11 = input_reflection(ac)
     values = [measure.db20(abs(value)) for value in s11]
     return {"s11_db": measure.worst_in_band(np.real(need(ac, "frequency")), values, *BAND)}
 
@@ -314,11 +326,7 @@ def read_kstab(results, corner, spice):
     if len(sweeps) != 2:
         raise BenchError("the kstab deck needs two ac sweeps, driven from port 1 and then port 2")
     forward, reverse = sweeps
-    s11 = 2 * need(forward, "v(port)") - 1
-    s21 = 2 * need(forward, "v(p2)")
-    s12 = 2 * need(reverse, "v(port)")
-    s22 = 2 * need(reverse, "v(p2)") - 1
-    k, delta = measure.rollett(s11, s12, s21, s22)
+    k, delta = measure.rollett(*two_port(forward, reverse))
     freq = np.real(need(forward, "frequency"))
     k_min, delta_max = measure.stability_extremes(freq, k, delta, 0.1e9, 10e9)
     return {"k_min": k_min, "delta_max": delta_max}
@@ -400,6 +408,8 @@ def read_tone(results, corner, spice, cycles=64):
 TONE_BENCHES = ("tone",)
 PORT_BENCHES = ("kstab",)
 PORT_RESISTOR = "rport2"
+
+
 # COMPRESSION
 
 # At -27 dBm the drain swings so far that ngspice stops on a vanishing time step,

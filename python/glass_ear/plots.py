@@ -10,8 +10,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 from glass_ear import bench, measure  # noqa: E402
 
 
-def sweep(deck, codes, lines):
+def sweep(deck, codes, lines=None):
     title, body, control = bench.read_deck(bench.ROOT / deck)
+    if lines is None:
+        lines = control
     corner = bench.corner_from_environment()
     bench.by_hand_init()
     spice = bench.Ngspice()
@@ -39,7 +41,7 @@ def main(argv=None):
     # MATCH AND GAIN
     ac = sweep("benches/gain.sp", codes, ["ac lin 241 1.0g 2.2g"])[0]
     freq = np.real(ac["frequency"]) / 1e9
-    s11 = 2 * ac["port"] / ac["src"] - 1
+    s11 = bench.input_reflection(ac)
     gain = np.abs(ac["out"] / ac["rfin"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(freq, 20 * np.log10(np.abs(s11)))
@@ -56,9 +58,8 @@ def main(argv=None):
     figure.savefig(args.out / "match_gain_tt.png", dpi=90)
 
     # STABILITY
-    forward, reverse = sweep("benches/kstab.sp", codes, [
-        "ac dec 40 0.1g 10g", "alter @vsource[acmag] = 0", "alter @vport2[acmag] = 1", "ac dec 40 0.1g 10g"])
-    k, delta = measure.rollett(2 * forward["port"] - 1, 2 * reverse["port"], 2 * forward["p2"], 2 * reverse["p2"] - 1)
+    forward, reverse = sweep("benches/kstab.sp", codes)
+    k, delta = measure.rollett(*bench.two_port(forward, reverse))
     freq = np.real(forward["frequency"]) / 1e9
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.semilogx(freq, k, label="K")

@@ -39,7 +39,7 @@ Every figure below is from the schematic. The leaf cells are not drawn yet, so n
 | IIP3 (dBm) | at least -14, tt | not built (model) | | | |
 | Model gain error (dB) | at most 1 | not built (model) | | | |
 
-IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The transistor compression sweep (`make compression`, tt, schematic) reads a 1 dB compression point of -31.6 dBm with the mixer load returned to ground and -34.3 dBm with it returned to 1 V, and a trial fit to it puts IIP3 well below the limit, as the pending list records.
+IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The transistor compression sweep (`make compression` at tt on 2026-12-24, commit 69e3bd4, schematic) reads a 1 dB compression point of -31.6 dBm with the mixer load returned to ground and -34.3 dBm with it returned to 1 V, and a trial fit to it puts IIP3 well below the limit, as the pending list records.
 
 ## Use
 
