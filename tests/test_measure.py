@@ -6,6 +6,9 @@ import pytest
 from glass_ear.measure import (
     db10,
     db20,
+    im3_slope,
+    intercepts,
+    line_amplitudes,
     nf_db,
     nf_from_gain,
     rollett,
@@ -335,3 +338,86 @@ def test_tone_refused(change):
     arguments.update({key: value for key, value in change.items() if key in ("cycles", "t_start", "freq", "points_per_cycle")})
     with pytest.raises(ValueError):
         tone_amplitude(time, v, **arguments)
+
+
+# TWO TONES
+
+F1, F2 = 1.575e9, 1.580e9
+LINES = (F1, F2, 2 * F1 - F2, 2 * F2 - F1)
+BEAT = 200e-9
+
+
+def two_tones(time, fund, im3_low, im3_high):
+    phases = (0.3, -1.1, 2.0, 0.4)
+    amplitudes = (fund, fund, im3_low, im3_high)
+    v = 0.9 + 0.02 * np.cos(2 * np.pi * 2 * F1 * time)
+    for freq, amplitude, phase in zip(LINES, amplitudes, phases):
+        v = v + amplitude * np.cos(2 * np.pi * freq * time + phase)
+    return v
+
+
+def beat_grid(step=6.25e-12, settle=50e-9):
+    return np.arange(0, int(round((settle + BEAT) / step)) + 1) * step
+
+
+def read_intercepts(level, fund, im3_low, im3_high):
+    time = beat_grid()
+    lines = line_amplitudes(time, two_tones(time, fund, im3_low, im3_high), LINES, time[-1] - BEAT, BEAT)
+    return intercepts(level, *lines)
+
+
+def test_two_tone_known_ratio():
+    # IM3 60 dB under each tone puts the intercept 30 dB above the level
+    lower, upper = read_intercepts(-40.0, 0.1, 1e-4, 1e-4)
+    assert lower == pytest.approx(-10.0, abs=0.1)
+    assert upper == pytest.approx(-10.0, abs=0.1)
+
+
+def test_two_tone_im3_doubled_moves_three_db():
+    base = read_intercepts(-36.0, 0.05, 2e-4, 2e-4)
+    doubled = read_intercepts(-36.0, 0.05, 4e-4, 4e-4)
+    assert base[0] - doubled[0] == pytest.approx(10 * math.log10(2), abs=0.02)
+    assert base[1] - doubled[1] == pytest.approx(10 * math.log10(2), abs=0.02)
+
+
+@pytest.mark.parametrize("im3_low, im3_high", [(1e-4, 4e-4), (4e-4, 1e-4)])
+def test_two_tone_lines_kept_apart(im3_low, im3_high):
+    # the lower pair reads the lower line and the upper pair the upper, whichever is larger
+    lower, upper = read_intercepts(-40.0, 0.1, im3_low, im3_high)
+    assert lower == pytest.approx(-40 + db20(0.1 / im3_low) / 2, abs=0.1)
+    assert upper == pytest.approx(-40 + db20(0.1 / im3_high) / 2, abs=0.1)
+
+
+def test_im3_slope():
+    assert im3_slope(-40, 1e-4, -36, 1e-4 * 10 ** (12 / 20)) == pytest.approx(3.0)
+    assert im3_slope(-36, 2e-4, -40, 1e-4) == pytest.approx(db20(2) / 4)
+
+
+@pytest.mark.parametrize("fault", ["nan", "short", "empty", "window", "coarse", "not_whole", "backwards"])
+def test_two_tone_garbled_waveform_refused(fault):
+    time = beat_grid()
+    v = two_tones(time, 0.1, 1e-4, 1e-4)
+    t_start, duration = time[-1] - BEAT, BEAT
+    if fault == "nan":
+        v[len(v) - 100] = np.nan
+    if fault == "short":
+        v = v[:-1]
+    if fault == "empty":
+        time, v = np.array([]), np.array([])
+    if fault == "window":
+        t_start = time[-1] - BEAT / 2
+    if fault == "coarse":
+        time = beat_grid(step=50e-12)
+        v = two_tones(time, 0.1, 1e-4, 1e-4)
+    if fault == "not_whole":
+        duration = BEAT * 0.99
+    if fault == "backwards":
+        time = time[::-1].copy()
+    with pytest.raises(ValueError):
+        line_amplitudes(time, v, LINES, t_start, duration)
+
+
+@pytest.mark.parametrize("lines", [(0.1, 0.1, 0.0, 1e-4), (0.1, 0.1, 1e-4, float("nan")), (-0.1, 0.1, 1e-4, 1e-4)])
+def test_intercepts_missing_line_refused(lines):
+    with pytest.raises(ValueError):
+        intercepts(-40.0, *lines)

@@ -83,11 +83,24 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=SUM}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l52 lab=VCAS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=4 L=0.5 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {a half, 10 uA for the follower sink's diode} 860 60 0 0 0.2 0.2 {}
+T {10 uA into the follower sink's diode, from the fixed reference} 860 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SUM}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SREF}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l56 lab=VB4}
+T {SINK REFERENCE} 1300 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSR W=1 L=1 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 units, 10 uA at 20 uA: the sink follows IREF alone, never the trim code} 1260 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l87 lab=SREF}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l88 lab=IREF}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l90 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=4 L=0.5 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode for MP4, the same two units} 1260 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l92 lab=SREF}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l94 lab=SREF}
 T {CASCODE GATE} 300 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=MCB W=1 L=2 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=MCA W=1 L=6 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -6,25 +6,25 @@ S {}
 E {}
 T {FOLLOWER} -40 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=M3 W=2 L=0.15 nf=1 mult=30 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30 x 2 um: gm near 12 mS at 1.2 mA, four times the 300 fF load's admittance} 60 -210 0 0 0.2 0.2 {}
+T {30 x 2 um: the smallest device whose gm stays several times the 300 fF load's admittance, so its p-well stays small} 60 -210 0 0 0.2 0.2 {}
 T {body tied to OUT in its own p-well over deep n-well, so no body effect lowers the gain} 60 -190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l4 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 W=1 L=0.5 nf=1 mult=120 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sink, 120 fingers of the bias cell's 1 x 0.5 um diode: 1.2 mA by itself, with or without DC in the mixer load} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 W=1 L=0.5 nf=1 mult=300 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, 300 fingers of the bias cell's 1 x 0.5 um diode: 3 mA against the 3 mA per volt that 300 fF draws at 1.575 GHz} 60 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=VB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
 T {ISOLATED WELL} 400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/diode.sym} 440 -160 0 0 {name=DPW model=diode_pw2nd_05v5 area=150 perim=50 spiceprefix=X}
-T {p-well to deep n-well under M3, 150 um2} 470 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 440 -160 0 0 {name=DPW model=model__parasitic__diode_pw2dn area=85 perim=44 spiceprefix=X}
+T {M3's p-well to deep n-well, 85 um2 around the 30 fingers and their tap} 470 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 -130 0 0 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 440 -190 0 0 {name=l10 lab=VDD}
-C {sky130_fd_pr/diode.sym} 440 0 0 0 {name=DNW model=diode_pw2nd_05v5 area=300 perim=70 spiceprefix=X}
-T {deep n-well to substrate, 300 um2} 470 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 440 0 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=160 perim=52 spiceprefix=X}
+T {deep n-well to substrate, 1.5 um beyond the p-well} 470 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l12 lab=VDD}
 T {WIRE LOADS} -40 100 0 0 0.4 0.4 {}

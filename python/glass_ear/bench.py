@@ -461,6 +461,58 @@ def one_db_point(levels, gains):
     return float(np.interp(1.0, [drop[k - 1], drop[k]], [levels[k - 1], levels[k]]))
 
 
+# TWO TONES
+
+# Two tones 5 MHz apart, each level the available power of one tone at the
+# port. At -40 and -36 dBm IM3 at OUT lies well above the solver's error and
+# OUT stays under half the sink's clip level.
+TWO_TONE_FREQS = (1.575e9, 1.580e9)
+TWO_TONE_LEVELS_DBM = (-40.0, -36.0)
+TWO_TONE_RETURNS_V = (0.0, 1.0)
+TWO_TONE_WINDOW = 200e-9  # one beat
+TWO_TONE_SETTLE = 50e-9
+TWO_TONE_STEP = 6.25e-12  # 32000 steps a beat, 100 a period of the highest line
+SLOPE_TOLERANCE = 0.5  # dB/dB about 3
+LINE_AGREEMENT_DB = 1.0
+
+
+def two_tone(spice, circuit, codes, out):
+    low, high = TWO_TONE_FREQS
+    freqs = (low, high, 2 * low - high, 2 * high - low)
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    figures = {}
+    for mixer_return in TWO_TONE_RETURNS_V:
+        tag = "gnd" if mixer_return == 0 else "1v"
+        readings = []
+        for level in TWO_TONE_LEVELS_DBM:
+            circuit.hold_steady(*codes)
+            emf = source_emf(level)
+            spice.command(f"alter vmixer_return dc = {mixer_return:g}")
+            spice.command(f"alter @vsource[sin] = [ 0 {emf:.6g} {low:.8g} 0 ]")
+            spice.command(f"alter @vtone2[sin] = [ 0 {emf:.6g} {high:.8g} 0 ]")
+            tran = only(circuit.analysis(f"tran {TWO_TONE_STEP:g} {stop:.6g} 0 {TWO_TONE_STEP:g}"), "tran")
+            time = np.real(need(tran, "time"))
+            lines = measure.line_amplitudes(time, np.real(need(tran, "v(out)")), freqs,
+                                            time[-1] - TWO_TONE_WINDOW, TWO_TONE_WINDOW)
+            out([f"two_tone return_v={mixer_return:g} port_dbm={level:g} "
+                 f"fund_mv={1e3 * lines[0]:.4f},{1e3 * lines[1]:.4f} im3_uv={1e6 * lines[2]:.3f},{1e6 * lines[3]:.3f}"])
+            apart = abs(measure.db20(lines[2]) - measure.db20(lines[3]))
+            if apart > LINE_AGREEMENT_DB:
+                raise BenchError(f"the lower and upper IM3 lines differ by {apart:.2f} dB at {level:g} dBm, return {mixer_return:g} V")
+            readings.append(lines)
+
+        (level_a, level_b), (first, second) = TWO_TONE_LEVELS_DBM, readings
+        for side, index in (("low", 2), ("high", 3)):
+            slope = measure.im3_slope(level_a, first[index], level_b, second[index])
+            figures[f"im3_slope_{side}_{tag}"] = slope
+            if abs(slope - 3) > SLOPE_TOLERANCE:
+                raise BenchError(f"the {side} IM3 line rises {slope:.2f} dB/dB, not 3, with the load returned to {mixer_return:g} V")
+        figures[f"iip3_{tag}_dbm"] = min(measure.intercepts(level_a, *first))
+    figures["iip3_dbm"] = min(figures["iip3_gnd_dbm"], figures["iip3_1v_dbm"])
+    return figures
+
+
+SWEEPS = {"compression": compression_sweep, "two_tone": two_tone}
 READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kstab,
             "bias": read_bias, "power": read_power, "tone": read_tone}
 
@@ -469,7 +521,7 @@ READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kst
 
 def run(deck, codes=None, log=None):
     name = Path(deck).stem
-    if name not in READOUTS and name != "compression":
+    if name not in READOUTS and name not in SWEEPS:
         raise BenchError(f"no readout for bench {name}")
     title, body, control = read_deck(deck)
     if name in TONE_BENCHES:
@@ -510,10 +562,10 @@ def run(deck, codes=None, log=None):
         spice.command("reset")
     circuit.hold_codes(*codes)
 
-    if name == "compression":
+    if name in SWEEPS:
         for line in control:
             spice.command(line)
-        figures = compression_sweep(spice, circuit, codes, out)
+        figures = SWEEPS[name](spice, circuit, codes, out)
         out([f"{key} = {value:.6g}" for key, value in figures.items()])
         return figures
 

@@ -231,3 +231,57 @@ def tone_gain_db(out_amp, in_amp):
     if out_amp <= 0 or in_amp <= 0:
         raise ValueError("tone amplitudes must be positive")
     return 20 * math.log10(out_amp / in_amp)
+
+
+# TWO TONES
+
+def line_amplitudes(time, v, freqs, t_start, duration, points_per_cycle=MIN_GRID_POINTS):
+    """Peak amplitude of v at each of freqs, from one DFT over a window that holds whole cycles of all."""
+    time = _vector("time", time, minimum=2)
+    v = _vector("v", v, minimum=2)
+    _same_length(time=time, v=v)
+    _time_axis(time)
+    freqs = _positive("freqs", freqs)
+    t_start = _scalar("t_start", t_start)
+    duration = _scalar("duration", duration)
+    if duration <= 0:
+        raise ValueError("duration must be positive")
+    cycles = freqs * duration
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * cycles):
+        raise ValueError(f"the window of {duration} s holds no whole number of cycles of every line")
+
+    t_stop = t_start + duration
+    shortest = 1 / freqs.max()
+    if t_start < time[0] or t_stop > time[-1] + shortest * 1e-6:
+        raise ValueError(f"window {t_start} to {t_stop} s lies outside the run, {time[0]} to {time[-1]} s")
+    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, t_stop, side="left"), time.size - 1)
+    if np.max(np.diff(time[first:last + 1])) > shortest / MIN_SOURCE_POINTS:
+        raise ValueError(f"time step in the window exceeds a {MIN_SOURCE_POINTS}th of the shortest period")
+
+    count = int(np.ceil(points_per_cycle * freqs.max() * duration))
+    grid = t_start + np.arange(count) * (duration / count)
+    samples = np.interp(grid, time, v)
+    return [float(abs(2 / count * np.sum(samples * np.exp(-2j * np.pi * f * grid)))) for f in freqs]
+
+
+def intercepts(level_dbm, fund_low, fund_high, im3_low, im3_high):
+    """Input intercepts in dBm of the lower pair (f1, 2 f1 - f2) and the upper pair (f2, 2 f2 - f1).
+
+    level_dbm is the available power of each tone at the port, and the amplitudes
+    are those of the four lines at one node.
+    """
+    level = _scalar("level_dbm", level_dbm)
+    amplitudes = _positive("line amplitudes", [fund_low, fund_high, im3_low, im3_high])
+    lower = level + (db20(amplitudes[0]) - db20(amplitudes[2])) / 2
+    upper = level + (db20(amplitudes[1]) - db20(amplitudes[3])) / 2
+    return float(lower), float(upper)
+
+
+def im3_slope(level_a, im3_a, level_b, im3_b):
+    """Rise of an IM3 line in dB for each dB of input between two levels."""
+    level_a = _scalar("level_a", level_a)
+    level_b = _scalar("level_b", level_b)
+    if level_a == level_b:
+        raise ValueError("the two levels are equal")
+    return float((db20(_scalar("im3_b", im3_b)) - db20(_scalar("im3_a", im3_a))) / (level_b - level_a))
