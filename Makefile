@@ -1,14 +1,18 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cascode capbank bias follower
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := cascode capbank bias
+GDS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := nf gain s11 kstab bias power tone
+BENCHES := nf gain s11 kstab bias power tone two_tone
+CROSSINGS := ss_cold_rc_low ff_hot_low_vdd tt_rc_low tt_rc_high
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists sizing check test signoff pending compression plots clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout sizing check test signoff pending compression crossings plots clean $(BENCHES:%=bench-%)
 
-all: netlists sizing
+all: netlists layout sizing
 
 netlists: $(NETLISTS)
 
@@ -18,6 +22,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Magic does not fail on a script error, so every GDS is removed first and must come back
+layout: $(GDS)
+
+$(GDS) &: layout/core.tcl $(filter-out layout/core.tcl,$(wildcard layout/*.tcl))
+	@mkdir -p build/layout
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for gds in $(GDS); do \
+	  test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds was not written"; exit 1; }; \
+	done
 
 sizing: build/sizing/report.md
 
@@ -48,6 +63,17 @@ $(BENCHES:%=bench-%): bench-%: netlists
 compression: netlists
 	@mkdir -p build/compression
 	$(PYTHON) -m glass_ear.bench benches/compression.sp | tee build/compression/tt.txt
+
+# the crossing runs, outside CI: bias, tone and the bank at each condition of benches/crossings.toml
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in bias tone capbank; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      >build/crossings/$$corner.$$bench.txt 2>&1 || { cat build/crossings/$$corner.$$bench.txt; exit 1; }; \
+	    grep "^$$bench $$corner" build/crossings/$$corner.$$bench.txt || { echo "no figures from $$bench at $$corner"; exit 1; }; \
+	  done; \
+	done
 
 # the datasheet's curves at typical; the PNGs are committed beside this generator
 plots: netlists

@@ -7,6 +7,15 @@ xcapbank RFIN source CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VSS capbank
 xbias IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 VDD VSS bias
 xfollower drain OUT vb4 VDD VSS follower
 
+* WIRING BETWEEN CELLS
+* Estimates for the nets that leave the drawn core; the cells' own wiring
+* comes with their extracted netlists.
+cw_rfin RFIN VSS 4f
+cw_source source VSS 4f
+cw_drain drain VSS 8f
+cw_rep rep VSS 10f
+cw_vcas vcas VSS 4f
+
 * DEGENERATION
 * Ls plus the 0.2 nH ground bond sets the real part of the input
 xls source VSS inductor l=1.03n q=8

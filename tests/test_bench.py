@@ -29,6 +29,49 @@ def test_deck_without_title_fails(tmp_path):
         bench.read_deck(write(tmp_path, "r1 a 0 1k\n.end\n"))
 
 
+# VIEWS
+
+CELLS_FILE = """* The cells of bench gain
+* cascode, extracted by Magic
+.subckt cascode G S D VCAS REP VSS
+.ends cascode
+* capbank, extracted by Magic
+.subckt capbank G S T0 T1 T2 T3 VSS
+.ends capbank
+* bias
+.subckt bias IREF T0 T1 T2 T3 REP VCAS VB4 VDD VSS
+.ends bias
+* follower
+.subckt follower IN OUT VB VDD VSS
+.ends follower
+"""
+
+
+def signoff_environment(monkeypatch, tmp_path, text):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write(tmp_path, "* header\n", "header.spice")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, text, "cells.spice")))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+def test_netlist_views():
+    views = bench.netlist_views(CELLS_FILE)
+    assert views == {"cascode": "extracted", "capbank": "extracted", "bias": "schematic", "follower": "schematic"}
+
+
+def test_missing_extraction_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, CELLS_FILE)
+    with pytest.raises(bench.BenchError, match="bias"):
+        bench.corner_from_environment()
+
+
+def test_extracted_core_accepted(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, CELLS_FILE.replace("* bias\n", "* bias, extracted by Magic\n"))
+    corner = bench.corner_from_environment()
+    assert corner["views"]["bias"] == "extracted"
+    assert corner["views"]["follower"] == "schematic"
+
+
 def test_compose_sets_corner_temperature():
     lines = bench.compose("* t", ["x", ".param temp_c=27", "y"], CORNER)
     assert ".param temp_c=85" in lines

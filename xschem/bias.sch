@@ -5,39 +5,39 @@ V {}
 S {}
 E {}
 T {REFERENCE} -40 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MREF W=1 L=1 nf=1 mult=32 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {32 units of 1 x 1 um, so one unit carries IREF / 32 (0.625 uA at 20 uA)} -60 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MREF W=1 L=4 nf=1 mult=80 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {80 units of 1 x 4 um, one unit IREF / 80 (0.25 uA at 20 uA). L = 4 um keeps the DAC's output within 3 % of its ratio with 0.4 V at SUM (ss, -40 C, 1.62 V), and the area halves the units' mismatch} -60 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
 T {TRIM DAC} 300 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=1 nf=1 mult=20 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {20 units: 0.63 of nominal at code 0, 1.56 at code 15, wide enough for the replica's mismatch on top of the corners} 260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=4 nf=1 mult=58 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {58 units: 0.73 of nominal at code 0, 1.29 at code 15, so the picks of the corners and crossings keep two codes spare at each end} 260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=SUM}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {LSB, 2 units, 6.25 % of nominal: the pick lands within 3.1 % of target} 460 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=4 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LSB, 3 units, 3.75 % of nominal, at most 4.9 % of the current at any code: the pick lands within 2.5 % of target} 460 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l9 lab=N0}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 units} 660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=4 nf=1 mult=6 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 units} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=IREF}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=1 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 units} 860 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=4 nf=1 mult=12 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12 units} 860 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l17 lab=N2}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=IREF}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=1 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MSB, 16 units} 1060 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=4 nf=1 mult=24 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MSB, 24 units} 1060 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l21 lab=N3}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l23 lab=VSS}
@@ -64,39 +64,39 @@ C {devices/lab_pin.sym} 1080 -440 0 0 {name=l38 lab=T3}
 C {devices/lab_pin.sym} 1120 -440 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=l40 lab=N3}
 T {PMOS MIRROR} 300 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPD W=4 L=0.5 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode, 4 x 4 um: Vsg about 1.1 V leaves the DAC 0.4 V at 1.62 V and -40 C} 240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPD W=8 L=1 nf=1 mult=4 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode, 4 x (8 x 1 um): Vsg about 1.25 V leaves the DAC 0.37 V at 1.62 V and -40 C; L = 1 um holds the mirror's ratio within 1.5 % while REP sits 0.3 V off SUM} 240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l42 lab=SUM}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l44 lab=SUM}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPR W=4 L=0.5 nf=1 mult=24 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {gain of 6 into the four-finger replica, 118 uA at code 6} 460 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPR W=8 L=1 nf=1 mult=48 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gain of 12 into the eight-finger replica, 240 uA at code 7} 460 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l46 lab=SUM}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l48 lab=REP}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPV W=4 L=0.5 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPV W=8 L=1 nf=1 mult=4 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {equal to the diode, 20 uA into the Vcas stack, so the 10.9 pF bypass charges in about 0.7 us} 660 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=SUM}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l52 lab=VCAS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=4 L=0.5 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=8 L=1 nf=1 mult=5 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {10 uA into the follower sink's diode, from the fixed reference} 860 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SREF}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l56 lab=VB4}
 T {SINK REFERENCE} 1300 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSR W=1 L=1 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {16 units, 10 uA at 20 uA: the sink follows IREF alone, never the trim code} 1260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSR W=1 L=4 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 units, 4 uA at 20 uA: the sink follows IREF alone, never the trim code} 1260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l87 lab=SREF}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l88 lab=IREF}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=4 L=0.5 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode for MP4, the same two units} 1260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=8 L=1 nf=1 mult=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode for MP4, two units, so MP4's five give 10 uA} 1260 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l92 lab=SREF}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l93 lab=VDD}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 320 380 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l64 lab=VSS}
 T {FOLLOWER SINK GATE} 800 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=1 L=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one finger of the 120 in M4} 860 230 0 0 0.2 0.2 {}
+T {one finger of the 300 in M4} 860 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l65 lab=VB4}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l66 lab=VB4}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l67 lab=VSS}
@@ -148,11 +148,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 640 0 0 {name=CB4 model=cap_mim_m3_1 W=22 
 T {sink gate, 1 pF} 860 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 610 0 0 {name=l83 lab=VB4}
 C {devices/lab_pin.sym} 900 670 0 0 {name=l84 lab=VSS}
-T {WIRE LOADS} 1100 520 0 0 0.4 0.4 {}
-C {devices/capa.sym} 1100 640 0 0 {name=CWR m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {replica line to R_B estimate} 1130 630 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 610 0 0 {name=l85 lab=REP}
-C {devices/lab_pin.sym} 1100 670 0 0 {name=l86 lab=VSS}
 C {devices/iopin.sym} -300 -480 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -300 -460 0 0 {name=p2 lab=T0}
 C {devices/iopin.sym} -300 -440 0 0 {name=p3 lab=T1}

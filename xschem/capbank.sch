@@ -18,15 +18,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 180 -120 0 0 {name=RP0 L=100 model=res_hig
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 lab=P0}
 C {devices/lab_pin.sym} 180 -90 0 0 {name=l8 lab=S}
 C {devices/lab_pin.sym} 160 -120 0 0 {name=l9 lab=VSS}
-C {devices/capa.sym} 300 -120 0 0 {name=CP0 m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -150 0 0 {name=l10 lab=P0}
-C {devices/lab_pin.sym} 300 -90 0 0 {name=l11 lab=VSS}
 T {unit 2.62 x 2.62 um (15.4 fF), drawn 1.4 times the 10.8 fF mean step because the off switch,} -40 -40 0 0 0.2 0.2 {}
 T {its plate load and the bleed keep a third of it} -40 -20 0 0 0.2 0.2 {}
 T {switch 5.6 um for a Q of 41 at tt against the unit, no wider, since width adds residue when off} -40 0 0 0 0.2 0.2 {}
 T {bleed 100 um of high_po (94 kohm). Longer poly only adds plate capacitance, because} -40 20 0 0 0.2 0.2 {}
 T {a distributed high_po line looks like about 70 kohm at 1.575 GHz however long it is} -40 40 0 0 0.2 0.2 {}
-T {plate load estimate of 0.8 fF per unit (0.05 fF/um2 over 8.4 um2 of met3 plus 0.4 fF of strap)} -40 60 0 0 0.2 0.2 {}
+T {plate and wiring capacitance come from the extracted layout} -40 60 0 0 0.2 0.2 {}
 T {BIT 1} 560 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -280 0 0 {name=CU1 model=cap_mim_m3_1 W=2.62 L=2.62 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -310 0 0 {name=l12 lab=G}
@@ -40,10 +37,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 780 -120 0 0 {name=RP1 L=100 model=res_hig
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l18 lab=P1}
 C {devices/lab_pin.sym} 780 -90 0 0 {name=l19 lab=S}
 C {devices/lab_pin.sym} 760 -120 0 0 {name=l20 lab=VSS}
-C {devices/capa.sym} 900 -120 0 0 {name=CP1 m=1 value=1.6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -150 0 0 {name=l21 lab=P1}
-C {devices/lab_pin.sym} 900 -90 0 0 {name=l22 lab=VSS}
-T {2 copies of the bit 0 unit, switch and plate load, with the same bleed} 560 -40 0 0 0.2 0.2 {}
+T {2 copies of the bit 0 unit and switch, with the same bleed} 560 -40 0 0 0.2 0.2 {}
 T {BIT 2} 1160 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -280 0 0 {name=CU2 model=cap_mim_m3_1 W=2.62 L=2.62 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -310 0 0 {name=l23 lab=G}
@@ -57,10 +51,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -120 0 0 {name=RP2 L=100 model=res_hi
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l29 lab=P2}
 C {devices/lab_pin.sym} 1380 -90 0 0 {name=l30 lab=S}
 C {devices/lab_pin.sym} 1360 -120 0 0 {name=l31 lab=VSS}
-C {devices/capa.sym} 1500 -120 0 0 {name=CP2 m=1 value=3.2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 -150 0 0 {name=l32 lab=P2}
-C {devices/lab_pin.sym} 1500 -90 0 0 {name=l33 lab=VSS}
-T {4 copies of the bit 0 unit, switch and plate load, with the same bleed} 1160 -40 0 0 0.2 0.2 {}
+T {4 copies of the bit 0 unit and switch, with the same bleed} 1160 -40 0 0 0.2 0.2 {}
 T {BIT 3} 1760 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -280 0 0 {name=CU3 model=cap_mim_m3_1 W=2.62 L=2.62 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -310 0 0 {name=l34 lab=G}
@@ -74,15 +65,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1980 -120 0 0 {name=RP3 L=100 model=res_hi
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l40 lab=P3}
 C {devices/lab_pin.sym} 1980 -90 0 0 {name=l41 lab=S}
 C {devices/lab_pin.sym} 1960 -120 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 2100 -120 0 0 {name=CP3 m=1 value=6.4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 -150 0 0 {name=l43 lab=P3}
-C {devices/lab_pin.sym} 2100 -90 0 0 {name=l44 lab=VSS}
-T {8 copies of the bit 0 unit, switch and plate load, with the same bleed} 1760 -40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 2400 0 0 0 0.4 0.4 {}
-C {devices/capa.sym} 2440 100 0 0 {name=CWG m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2440 70 0 0 {name=l49 lab=G}
-C {devices/lab_pin.sym} 2440 130 0 0 {name=l50 lab=VSS}
-T {gate wiring estimate for the top plates and their straps} 2480 90 0 0 0.2 0.2 {}
+T {8 copies of the bit 0 unit and switch, with the same bleed} 1760 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=G}
 C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=S}
 C {devices/iopin.sym} -300 -360 0 0 {name=p3 lab=T0}

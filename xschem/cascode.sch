@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {INPUT PAIR} -40 -380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 W=2 L=0.15 nf=1 mult=85 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, 85 fingers of 2 um like M1 so that MBc copies its Vgs} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 W=2 L=0.25 nf=1 mult=85 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 85 fingers of 2 um like M1 so that MBc copies its Vgs. L = 0.25 um because at 0.15 um the drain at VDD lowered M2's threshold against MBc's and the ratio read 6 % high at ff_cold} 60 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=D}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=VCAS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l3 lab=VSS}
@@ -18,14 +18,14 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l8 lab=S}
 T {REPLICA} 560 -380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MBC W=2 L=0.15 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four fingers of M2, 4:85} 660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MBC W=2 L=0.25 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight fingers of M2, 8:85} 660 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l9 lab=REP}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l10 lab=VCAS}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l12 lab=RMID}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MB W=2 L=0.15 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four fingers of M1, 4:85, in the same finger array: one finger's threshold mismatch moved the current 9 % per sigma, four halve it} 660 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MB W=2 L=0.15 nf=1 mult=8 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight fingers of M1, 8:85, in the same finger array: one finger's threshold mismatch moved the current 9 % per sigma, so eight keep the spread inside the trim's spare codes} 660 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l13 lab=RMID}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l14 lab=REP}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l15 lab=VSS}
@@ -36,19 +36,6 @@ C {devices/lab_pin.sym} 400 -90 0 0 {name=l17 lab=REP}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l19 lab=VSS}
 T {Each finger carries half of a shared 2 um diffusion strip (ad 0.29, pd 2.58) because the fingers abut in one array} -40 -420 0 0 0.2 0.2 {}
-T {WIRE LOADS} -40 60 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 140 0 0 {name=CWG m=1 value=8f footprint=1206 device="ceramic capacitor"}
-T {gate wiring estimate} 30 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 110 0 0 {name=l20 lab=G}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l21 lab=VSS}
-C {devices/capa.sym} 200 140 0 0 {name=CWS m=1 value=6f footprint=1206 device="ceramic capacitor"}
-T {source wiring estimate} 230 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 110 0 0 {name=l22 lab=S}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l23 lab=VSS}
-C {devices/capa.sym} 400 140 0 0 {name=CWD m=1 value=10f footprint=1206 device="ceramic capacitor"}
-T {drain wiring estimate} 430 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 110 0 0 {name=l24 lab=D}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l25 lab=VSS}
 C {devices/iopin.sym} -300 -360 0 0 {name=p1 lab=G}
 C {devices/iopin.sym} -300 -340 0 0 {name=p2 lab=S}
 C {devices/iopin.sym} -300 -320 0 0 {name=p3 lab=D}

@@ -86,15 +86,36 @@ def by_hand_init():
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
+# Cells with a layout; under signoff each must come as its extraction
+DRAWN = ("cascode", "capbank", "bias")
+
+
+def netlist_views(text):
+    """View of each subcircuit in a cells file, from the comment line above its .subckt."""
+    lines = text.splitlines()
+    views = {}
+    for number, line in enumerate(lines):
+        found = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if found:
+            above = lines[number - 1].lower() if number else ""
+            views[found.group(1).lower()] = "extracted" if "extracted" in above else "schematic"
+    return views
+
+
 def corner_from_environment():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
+        views = netlist_views(Path(netlist).read_text())
+        missing = [cell for cell in DRAWN if views.get(cell) != "extracted"]
+        if missing:
+            raise BenchError(f"no extracted netlist of {', '.join(missing)} in {netlist}")
         return {
             "name": os.environ.get("SIGNOFF_CORNER", "?"),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "lines": [f".include {header}", f".include {netlist}"],
+            "views": views,
         }
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -108,6 +129,7 @@ def corner_from_environment():
         "temp": 27.0,
         "lines": [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
                   ".param vdd=1.8 iref=20e-6"] + [f".include {cell}" for cell in cells],
+        "views": {cell.stem: "schematic" for cell in cells},
     }
 
 
@@ -527,6 +549,7 @@ def run(deck, codes=None, log=None):
     if name in TONE_BENCHES:
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
     corner = corner_from_environment()
+    print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
     by_hand_init()
     spice = Ngspice(log=log)
     spice.command("set num_threads=1")
