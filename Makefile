@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Magic does not fail on a script error, so every GDS is removed first and must come back
 layout: $(GDS)
 
-$(GDS) &: layout/core.tcl $(filter-out layout/core.tcl,$(wildcard layout/*.tcl))
+$(GDS) &: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
@@ -75,9 +75,12 @@ crossings: netlists layout
 	  done; \
 	done
 
-# the datasheet's curves at typical; the PNGs are committed beside this generator
-plots: netlists
+# the datasheet's curves at typical and the drawn core; the PNGs are committed beside their generators
+plots: netlists doc/plots/core_layout.png
 	$(PYTHON) -m glass_ear.plots
+
+doc/plots/core_layout.png: $(GDS) python/glass_ear/layout_plot.py
+	$(PYTHON) -m glass_ear.layout_plot
 
 clean:
 	rm -rf build

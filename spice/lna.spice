@@ -18,12 +18,12 @@ cw_vcas vcas VSS 4f
 
 * DEGENERATION
 * Ls plus the 0.2 nH ground bond sets the real part of the input
-xls source VSS inductor l=1.03n q=8
+xls source VSS inductor l=1.6n q=8
 
 * TANK
 * Ld is de-Q'd to a loaded Q near 4 so that a MIM corner detunes it little
 xld VDD_RF drain inductor l=13n q=8
-xrq VDD_RF drain VSS sky130_fd_pr__res_high_po_2p85 l=2.8 mult=1
+xrq VDD_RF drain VSS sky130_fd_pr__res_high_po_2p85 l=3.5 mult=1
 xct drain VDD_RF sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mult=1
 
 * DECOUPLING

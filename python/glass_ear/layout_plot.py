@@ -1,0 +1,57 @@
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ("cascode", "capbank", "bias")
+GAP_UM = 10.0
+
+
+def core_layout(folder):
+    """The three drawn cells side by side in one layout, each as drawn."""
+    layout = db.Layout()
+    top = layout.create_cell("core")
+    x = 0.0
+    for name in CELLS:
+        path = folder / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing; run make layout")
+        part = db.Layout()
+        part.read(str(path))
+        cell = layout.create_cell(name)
+        cell.copy_tree(part.cell(name))
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="glass_ear.layout_plot")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "core_layout.png"))
+    parser.add_argument("--width", type=int, default=1200)
+    args = parser.parse_args(argv)
+
+    layout = core_layout(Path(args.gds))
+    merged = Path(args.gds) / "core.gds"
+    layout.write(str(merged))
+
+    view = lay.LayoutView()
+    view.load_layout(str(merged), True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    box = view.box()
+    height = max(int(args.width * box.height() / box.width()), 200)
+    view.save_image(args.out, args.width, height)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()

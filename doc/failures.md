@@ -66,3 +66,28 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: one mismatch sample of the bias bench at ss_cold took about 20 minutes, against 3 to 7 for the others and a 20-minute limit on the run (`signoff sim signoff/lna.toml bias --corner ss_cold`, schematic).
 - Cause: the Vcas stack ran on a quarter of the DAC current, 5 uA at mid code, and took several microseconds to charge its 10.9 pF bypass. Until Vcas rose, M2 and MBc were off, the replica's 118 uA drove its gate and M1's gate to VDD, and ngspice crept through that state on steps of 10 to 20 ps. The gate also came down from VDD with a current surge once M2 turned on.
 - Fix: the stack's mirror branch went from one PMOS unit to four and the stack to four parallel copies, 20 uA at the same current density. Vcas now settles in about 0.7 us at the same voltage, the saturation margins did not move, and the bias bench runs in 14 s at tt and 66 s at ss_cold with its 20 samples.
+
+## Intercept short of the budget after the first repair
+- Seen: with the gain from the pin cut to 21.1 dB and the sink doubled to 2.75 mA, the two-tone intercept read -14.7 dBm with the load returned to 0 V, and with the 1 V return IM3 rose 3.54 dB for each dB of input, outside the bench's window (two-tone harness at tt, codes 6 and 7, schematic).
+- Cause: the follower sets most of the distortion and its swing was still too large. The drain node alone gave an intercept near -8.9 dBm, so the tank's swing on M2 and M1 also adds to it.
+- Fix: R_q went down to 2.8 um of high_po (gain 17.2 dB), the sink to 3.0 mA from a fixed mirror of IREF, and M3's well junction is now the kit's p-well to deep n-well diode at 85 um2 and 44 um. The two_tone bench then read -10.7 dBm (0 V return) and -11.8 dBm (1 V return) with slopes of 3.0 to 3.1 dB/dB (`signoff sim signoff/lna.toml two_tone --corner tt`, schematic).
+
+## Narrower M1 made the intercept worse
+- Seen: the plan's next lever, M1 cut from 85 to 60 fingers with the replica mirror and cap code moved to keep 2.5 mA and the match, raised IM3 at OUT from 214 to 235 uV and at the drain from 100 to 121 uV (two-tone harness at tt, 1 V return, schematic).
+- Cause: a narrower M1 at the same current runs at a higher overdrive and gives more gain per volt at its gate, so the drain swings further for the same input and M2 sees more of it. The input Q rose as well.
+- Fix: M1 stays at 85 fingers. The second lever, a flipped voltage follower, was not taken, because its loop would need its own stability proof into the 300 fF load and it adds a device to the RF path. The two_tone row (at least -14 dBm) is met, and the -11 dBm budget is not.
+
+## Bias DAC 8 % low at ss_cold
+- Seen: at ss, -40 C and 1.62 V the replica current at mid code was 8 % below its ratio to IREF, and 4 % above it at ff_cold (bias cell alone, ngspice op at each corner).
+- Cause: the PMOS diode takes 1.2 V there, so SUM sits at 0.41 V while MREF's drain sits at 0.71 V. The 1 x 1 um NMOS units lost 6 % to that drain difference, and the 4 x 0.5 um PMOS output lost the rest because REP sits 0.3 V off SUM.
+- Fix: NMOS units of 1 x 4 um and PMOS units of 8 x 1 um. The same run read 3 % low at ss_cold and 0.6 % high at ff_cold, and the trim's picks at the four corners moved closer together.
+
+## Mismatch beyond a narrowed DAC
+- Seen: with the DAC's step cut to 3.75 % of nominal, the 20 mismatch samples picked codes 0 to 5 at ff_cold and 5 to 13 at ss_cold, and one ff_cold sample railed at code 0 at 2.69 mA, above the bias row (`signoff sim signoff/lna.toml bias` at each corner, schematic).
+- Cause: the four-finger replica still moved the current by about 5.7 % per sigma, which a finer step turns into more codes.
+- Fix: the replica is now eight fingers of M1 and eight of M2 (8:85), fed 240 uA through a PMOS mirror gain of 12, for 0.2 mW more. The DAC's base went from 61 to 58 units, which puts the nominal picks on codes 4 (ff_cold) to 12 (ss_cold).
+
+## Replica ratio 6 % high at ff_cold
+- Seen: the cascode cell's own row read a current ratio of 11.28 against 85/8 within 5 % (at most 11.16) at ff_cold, on the schematic and on the extracted cell alike (`signoff run signoff/cascode.toml`).
+- Cause: M2's drain sits at VDD (1.98 V) and MBc's at REP (0.6 V). At L = 0.15 um, M2's threshold drops with its drain voltage, so MID rose 53 mV above RMID and M1 ran at a larger drain voltage than MB.
+- Fix: M2 and MBc at L = 0.25 um, on the same 0.54 um strip pitch. The ratio now reads 10.72 to 10.82 at the four corners (same command, extracted). The gain from the pin fell by about 0.4 dB.
