@@ -565,7 +565,7 @@ proc draw_bias {} {
     # Letters give the branch (R MREF, B MBASE, 0 to 3 MD0 to MD3, S MSR, d dummy), top row first.
     set dac_rows {
         ddddddddddddddddddddddddd
-        dB3BRSRB1R3BRBR2RSBR3BRdd
+        dB3BRSRB1R3BRBR2RSBR3BRBd
         ddBR2BR3RBRBSR3BRRB2RBRdd
         dRBR3RB2RBRS3RBR1BRBR3SRd
         dRB3RBSRBR2R0B3RBR1RBSR3d
@@ -573,7 +573,7 @@ proc draw_bias {} {
         d3RSBR1RBR3B0R2RBRSBR3BRd
         dRS3RBRB1RBR3SRBR2BR3RBRd
         ddRBR2BRRB3RSBRBR3RB2RBdd
-        ddRB3RBSR2RBRB3R1BRSRB3Bd
+        dBRB3RBSR2RBRB3R1BRSRB3Bd
         ddddddddddddddddddddddddd
     }
     set dac_drain {R IREF B SUM 0 N0 1 N1 2 N2 3 N3 S SREF}

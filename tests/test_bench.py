@@ -72,6 +72,40 @@ def test_extracted_core_accepted(monkeypatch, tmp_path):
     assert corner["views"]["follower"] == "schematic"
 
 
+EXTRACTED_CASCODE = """* cascode, extracted by Magic
+.subckt cascode G S D VCAS REP VSS
+X0 net_1 VCAS D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25
+X1 S G mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X2 mid G S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X3 mid VCAS D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25
+X4 D VCAS mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25
+X5 VSS REP rmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X6 rmid REP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X7 REP VCAS rmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25
+C0 G VSS 1.8e-14
+.ends
+"""
+
+PROBE = "let margin = @m.xdut.xcascode.{}.msky130_fd_pr__nfet_01v8[vds]"
+
+
+def test_probes_follow_the_extraction():
+    corner = {"views": {"cascode": "extracted"}, "netlist_text": EXTRACTED_CASCODE}
+    lines = [PROBE.format(name) for name in ("xm1", "xm2", "xmb", "xmbc")] + ["op"]
+    assert bench.rename_probes(lines, corner) == [PROBE.format(name) for name in ("x2", "x4", "x6", "x7")] + ["op"]
+
+
+def test_probes_kept_on_the_schematic():
+    corner = {"views": {"cascode": "schematic"}}
+    assert bench.rename_probes([PROBE.format("xm1")], corner) == [PROBE.format("xm1")]
+
+
+def test_probe_without_a_device_fails():
+    corner = {"views": {"cascode": "extracted"}, "netlist_text": EXTRACTED_CASCODE.replace("X6 rmid REP VSS", "X6 rmid G VSS")}
+    with pytest.raises(bench.BenchError, match="xmb"):
+        bench.rename_probes([PROBE.format("xmb")], corner)
+
+
 def test_compose_sets_corner_temperature():
     lines = bench.compose("* t", ["x", ".param temp_c=27", "y"], CORNER)
     assert ".param temp_c=85" in lines

@@ -12,8 +12,8 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
 T {TRIM DAC} 300 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=4 nf=1 mult=60 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {60 units: 0.75 of nominal at code 0, 1.31 at code 15, so the picks of the corners and crossings keep two codes spare at each end} 260 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=4 nf=1 mult=62 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {62 units: 0.78 of nominal at code 0, 1.34 at code 15, so the picks of the corners and crossings keep two codes spare at each end} 260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=SUM}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}

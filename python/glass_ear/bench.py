@@ -27,8 +27,8 @@ ANALYSES = ("op", "ac", "noise", "tran", "dc", "sp")
 # -40 dBm available from 50 ohm is 6.325 mV of source EMF amplitude
 TONE_EMF = 6.325e-3
 TONE_START = 10e-6
-TONE_STOP = 10.065e-6
-TONE_POINTS = 24
+TONE_STOP = 10.031e-6  # 48 cycles: 16 to settle, 32 to read
+TONE_POINTS = 20
 
 
 class BenchError(RuntimeError):
@@ -102,11 +102,57 @@ def netlist_views(text):
     return views
 
 
+# Probed devices of the cascode by gate and channel nets, for an extraction's renumbered devices
+# (drain, gate, source), so that the probe reads a finger drawn the same way round
+CASCODE_PROBES = {
+    "xm1": ("mid", "g", "s"),
+    "xm2": ("d", "vcas", "mid"),
+    "xmb": ("rmid", "rep", "vss"),
+    "xmbc": ("rep", "vcas", "rmid"),
+}
+
+
+def extracted_devices(text, cell):
+    """First device name of a cell's subcircuit for each drain, gate and source."""
+    devices = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xm" and len(words) > 4:
+            devices.setdefault(tuple(words[1:4]), words[0])
+    return devices
+
+
+def rename_probes(lines, corner):
+    """Point the deck's probes of the cascode's devices at the extracted devices that stand in their place."""
+    if corner["views"].get("cascode") != "extracted":
+        return lines
+    devices = extracted_devices(corner["netlist_text"], "cascode")
+    renamed = []
+    for line in lines:
+        for name, terminals in CASCODE_PROBES.items():
+            token = f"xcascode.{name}."
+            if token in line.lower():
+                device = devices.get(terminals)
+                if device is None:
+                    raise BenchError(f"the extracted cascode has no device in place of {name}")
+                line = re.sub(re.escape(token), f"xcascode.{device}.", line, flags=re.IGNORECASE)
+        renamed.append(line)
+    return renamed
+
+
 def corner_from_environment():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        views = netlist_views(Path(netlist).read_text())
+        text = Path(netlist).read_text()
+        views = netlist_views(text)
         missing = [cell for cell in DRAWN if views.get(cell) != "extracted"]
         if missing:
             raise BenchError(f"no extracted netlist of {', '.join(missing)} in {netlist}")
@@ -116,6 +162,7 @@ def corner_from_environment():
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "lines": [f".include {header}", f".include {netlist}"],
             "views": views,
+            "netlist_text": text,
         }
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -410,7 +457,7 @@ def tone_source(line, points_per_cycle=TONE_POINTS):
     return f"vsource src 0 dc 0 ac 1 pwl(0 0 {TONE_START:.12g} 0 {pairs})"
 
 
-def read_tone(results, corner, spice, cycles=64):
+def read_tone(results, corner, spice, cycles=32):
     tran = single_tran(results)
     time = np.real(need(tran, "time"))
     if time[-1] < TONE_STOP - 1e-12:
@@ -493,7 +540,7 @@ TWO_TONE_LEVELS_DBM = (-40.0, -36.0)
 TWO_TONE_RETURNS_V = (0.0, 1.0)
 TWO_TONE_WINDOW = 200e-9  # one beat
 TWO_TONE_SETTLE = 50e-9
-TWO_TONE_STEP = 6.25e-12  # 32000 steps a beat, 100 a period of the highest line
+TWO_TONE_STEP = 12.5e-12  # 16000 steps a beat, 50 a period of the highest line
 SLOPE_TOLERANCE = 0.5  # dB/dB about 3
 LINE_AGREEMENT_DB = 1.0
 
@@ -550,6 +597,7 @@ def run(deck, codes=None, log=None):
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
     corner = corner_from_environment()
     print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
+    control = rename_probes(control, corner)
     by_hand_init()
     spice = Ngspice(log=log)
     spice.command("set num_threads=1")
