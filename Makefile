@@ -10,7 +10,7 @@ BENCHES := nf gain s11 kstab bias power tone two_tone
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd tt_rc_low tt_rc_high
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists layout sizing check test signoff pending compression crossings plots clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout extract sizing check test signoff pending compression crossings plots clean $(BENCHES:%=bench-%)
 
 all: netlists layout sizing
 
@@ -34,6 +34,10 @@ $(GDS) &: layout/core.tcl
 	  test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds was not written"; exit 1; }; \
 	done
 
+# signoff's own extraction of the drawn cells, for the benches and plots run by hand
+extract: netlists layout
+	signoff extract signoff/lna.toml $(DRAWN)
+
 sizing: build/sizing/report.md
 
 build/sizing/report.md: python/glass_ear/sizing.py
@@ -55,12 +59,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# one bench at typical and default codes, while designing
-$(BENCHES:%=bench-%): bench-%: netlists
-	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 6,7
+# one bench at typical and the codes that the trim picks there, while designing
+$(BENCHES:%=bench-%): bench-%: extract
+	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,3
 
 # the transistor compression sweep at typical, after trim, for the model's fit
-compression: netlists
+compression: extract
 	@mkdir -p build/compression
 	$(PYTHON) -m glass_ear.bench benches/compression.sp | tee build/compression/tt.txt
 
@@ -76,8 +80,8 @@ crossings: netlists layout
 	done
 
 # the datasheet's curves at typical and the drawn core; the PNGs are committed beside their generators
-plots: netlists doc/plots/core_layout.png
-	$(PYTHON) -m glass_ear.plots
+plots: extract doc/plots/core_layout.png
+	$(PYTHON) -m glass_ear.plots --codes 7,3
 
 doc/plots/core_layout.png: $(GDS) python/glass_ear/layout_plot.py
 	$(PYTHON) -m glass_ear.layout_plot

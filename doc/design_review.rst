@@ -77,7 +77,7 @@ Second review
      - The rows that the specification sets on the extracted core can pass on schematics, whose plates and wiring are estimates, while the drawn wiring pushes S11 above -10 dB.
      - would release a missed row
      - Once cascode, capbank and bias are drawn, each gets its layout key in the configuration, so that the nf, gain, s11 and kstab benches simulate the extracted netlist of the same run, and signoff names the view beside every figure.
-     - Not built yet (``layout`` in the pending list). Every figure is printed now as met on the schematic.
+     - Built. The nf, gain, s11, kstab, bias, power, tone and two_tone benches print the view of each cell and fail when a drawn cell's extraction is missing (CI).
    * - C2
      - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
      - could pass a missed row
@@ -88,3 +88,43 @@ Second review
      - could miss iip3
      - M4 sinks 1.2 mA by itself (1.27 mA at tt), whether or not the mixer load draws DC.
      - The ``power`` row counts the larger sink (CI). The compression sweep runs with the 2 kohm returned to ground and to 1 V (``make compression``). At tt the 1 V return still costs 2.9 dB of P1dB (-34.4 against -31.5 dBm), and a trial fit puts IIP3 near -24 dBm, so the row is open with the model (``lna:spec:iip3`` in the pending list).
+
+Review of the second plan
+-------------------------
+
+The second plan added linearity, the drawn core and the model's fit window. Its review found five faults, which were fixed in the circuit, the benches and the layout as follows. The figures come from ``signoff sim signoff/lna.toml BENCH --corner CORNER`` on the extracted core unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The repair of the intercept was measured without M3's well junction. The first circuit's stand-in was the p-well to n+ diode, 3.5 times the capacitance of the real p-well to deep n-well junction, and a well of 85 um2 still puts 40 to 60 fF of nonlinear capacitance at OUT.
+     - costs the IIP3 margin
+     - The follower carries the kit's p-well to deep n-well junction at 85 um2 and 44 um, the sink is 3 mA from a fixed mirror of IREF, and the gain from the pin is 17.5 dB at tt. The next lever, a narrower M1, made IM3 worse and was dropped. The flipped follower was not taken (see the failure notes).
+     - ``two_tone`` row at tt, both load returns: -12.1 dBm with the load returned to 1 V and -11.0 dBm returned to 0 V (CI). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
+   * - R11
+     - A compression fit that runs to 1 dB of droop reaches into the follower's clipping and reads the clip, not the third-order term.
+     - blocks iip3 and model_gain
+     - The fit window is bounded by OUT's swing, about 0.17 to 0.3 V peak, with a complex coefficient and the A^2 law checked.
+     - Comes with the model (``model`` and ``lna:spec:iip3`` in the pending list).
+   * - R12
+     - At -50 dBm a tone, IM3 at OUT sits near the solver's error, so the two IM3 lines disagree and the intercept moves with the level.
+     - blocks two_tone
+     - The two_tone bench runs at -40 and -36 dBm a tone, fails unless IM3 rises 3 +- 0.5 dB for each dB of input and the lower and upper lines agree within 1 dB, and reads the intercept from the lower level.
+     - ``two_tone`` row and its checks (CI); slopes of 3.04 to 3.12 dB/dB at tt. The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
+   * - R13
+     - Ct includes M1's Cgs, which lives in the cascode cell, so the bank's span judged on the bank alone reads about 96 %, and a bank of +-12.5 % would pass.
+     - blocks bank_span once drawn
+     - ``bank_span`` stays in ``signoff/lna.toml`` on the extracted cascode and bank together. The bank's own configuration judges its effective step at each bit.
+     - ``bank_span`` row at every corner (CI). ``unit_step`` row in ``signoff/capbank.toml``: 8.8 to 13.9 fF a unit over the four corners against 7.5 to 14 fF (CI).
+   * - R14
+     - The follower's sink mirrored the DAC's summing node, so it moved with the bias code, and the DAC's 6.25 % step was 10 % of the current at code 0.
+     - costs IIP3 and bias margin
+     - The sink's reference is a fixed 16-unit mirror of IREF. The DAC is 62 + 3 code units over 80, so one step is 3.75 % of nominal and at most 4.4 % of the current at codes 2 to 13. The budget carries 0.2 mA for the bias.
+     - ``bias`` and ``bias_mismatch`` rows at every corner (CI). ``dac_step`` row in ``signoff/bias.toml``: 4.38 % at most over codes 2 to 13 against 5 % (CI). The crossing runs' picks are in the README.

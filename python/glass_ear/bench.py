@@ -170,13 +170,16 @@ def corner_from_environment():
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no cell netlists in build/xschem; run make first")
+    # By hand, a drawn cell is simulated from signoff's extraction when make extract has written it
+    extracted = {path.stem: path for path in (ROOT / "build" / "extracted").glob("*.spice") if path.stem in DRAWN}
+    cells = [extracted.get(cell.stem, cell) for cell in cells]
     return {
         "name": "tt",
         "vdd": 1.8,
         "temp": 27.0,
         "lines": [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
                   ".param vdd=1.8 iref=20e-6"] + [f".include {cell}" for cell in cells],
-        "views": {cell.stem: "schematic" for cell in cells},
+        "views": {cell.stem: "extracted" if cell.parent.name == "extracted" else "schematic" for cell in cells},
     }
 
 

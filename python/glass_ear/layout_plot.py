@@ -46,9 +46,9 @@ def main(argv=None):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = max(int(args.width * box.height() / box.width()), 200)
+    box = layout.top_cell().dbbox().enlarged(db.DVector(5.0, 5.0))
+    height = int(args.width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(args.out, args.width, height)
     print(f"wrote {args.out}")
 

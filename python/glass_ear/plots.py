@@ -10,6 +10,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 from glass_ear import bench, measure  # noqa: E402
 
 
+def view_label():
+    views = bench.corner_from_environment()["views"]
+    return "extracted core" if all(views.get(cell) == "extracted" for cell in bench.DRAWN) else "schematic"
+
+
 def sweep(deck, codes, lines=None):
     title, body, control = bench.read_deck(bench.ROOT / deck)
     if lines is None:
@@ -32,7 +37,7 @@ def sweep(deck, codes, lines=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.plots")
-    parser.add_argument("--codes", default="6,7", help="BIAS,CAP held for the plots")
+    parser.add_argument("--codes", default="7,3", help="BIAS,CAP held for the plots")
     parser.add_argument("--out", type=Path, default=bench.ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
     codes = tuple(int(value) for value in args.codes.split(","))
@@ -53,7 +58,7 @@ def main(argv=None):
     bottom.axvspan(1.565, 1.585, color="0.9")
     bottom.set_ylabel("RFIN to OUT (dB)")
     bottom.set_xlabel("frequency (GHz)")
-    top.set_title(f"tt, schematic, bias code {codes[0]}, cap code {codes[1]}")
+    top.set_title(f"tt, {view_label()}, bias code {codes[0]}, cap code {codes[1]}")
     figure.tight_layout()
     figure.savefig(args.out / "match_gain_tt.png", dpi=90)
 
@@ -68,7 +73,7 @@ def main(argv=None):
     axis.set_yscale("log")
     axis.set_xlabel("frequency (GHz)")
     axis.legend()
-    axis.set_title(f"tt, schematic, bias code {codes[0]}, cap code {codes[1]}")
+    axis.set_title(f"tt, {view_label()}, bias code {codes[0]}, cap code {codes[1]}")
     figure.tight_layout()
     figure.savefig(args.out / "stability_tt.png", dpi=90)
 

@@ -91,3 +91,33 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the cascode cell's own row read a current ratio of 11.28 against 85/8 within 5 % (at most 11.16) at ff_cold, on the schematic and on the extracted cell alike (`signoff run signoff/cascode.toml`).
 - Cause: M2's drain sits at VDD (1.98 V) and MBc's at REP (0.6 V). At L = 0.15 um, M2's threshold drops with its drain voltage, so MID rose 53 mV above RMID and M1 ran at a larger drain voltage than MB.
 - Fix: M2 and MBc at L = 0.25 um, on the same 0.54 um strip pitch. The ratio now reads 10.72 to 10.82 at the four corners (same command, extracted). The gain from the pin fell by about 0.4 dB.
+
+## Cascode cell with split inner nets
+- Seen: LVS of the first drawn cascode found 90 devices against 4 and 51 nets against 8 (`signoff run signoff/cascode.toml`).
+- Cause: every odd strip between the two finger rows was its own MID or RMID node, and the S and D plates on metal3 had holes for the replica's risers that broke the metal3 spacing rule.
+- Fix: a metal1 bar joins the odd strips of each island in the channel between the rows, MID continues on metal2 across the replica, and S and D cross the replica on metal4, so metal3 covers the input fingers only.
+
+## Bank bleed resistor read short
+- Seen: LVS read the folded 100 um bleed resistor as 94.8 um, and Magic flagged poly width at its bends (`signoff run signoff/capbank.toml`).
+- Cause: the kit's folded form of three 33.3 um segments loses length at each bend.
+- Fix: three straight strips joined in series by local interconnect at their heads, which LVS merges to 100 um.
+
+## MIM bottom-plate strip in the bias cell
+- Seen: the bias cell's top-plate bridges shorted to VSS in extraction.
+- Cause: the kit's MIM generator always draws a metal4 strip tied to the bottom plate along one side.
+- Fix: the lower row of capacitors is turned by 90 degrees and the upper row by 270 degrees, so the strips lie along the cell's edges.
+
+## Stale GDS after a script error
+- Seen: a Tcl error in the layout script left the previous bias.gds in place, and signoff judged the old file.
+- Cause: Magic does not exit with an error when its script fails.
+- Fix: `make layout` removes every GDS before Magic runs and fails when one is not written again.
+
+## Input match on the extracted core
+- Seen: with the drawn core extracted, the best S11 over the cap codes was -12.5 dB at tt, against -17.8 dB on the schematic, and the real part at the port fell from 39 to 30 ohm (`signoff sim signoff/lna.toml s11 --corner tt`).
+- Cause: the drawn gate carries 27 fF to ground (the gate bus along the finger row and the bank's top plates), against about 18 fF estimated. The gate node sits behind Lg at a reactance near 200 ohm, so a shunt capacitance there scales the real part down as (Xp / (Xp - X))^2.
+- Fix: Ls went from 1.03 to 1.6 nH and R_q from 2.8 to 3.5 um, which put S11 at -20.7 to -26.9 dB over the four corners and the gain back to 17.5 dB at tt (same command, extracted).
+
+## Benches too slow on the extracted core
+- Seen: the two-tone bench took 17 minutes at tt and the tone bench 2 minutes a run on the extracted core, against 38 s and 20 s on the schematic. With 20 mismatch samples at four corners the tone bench alone would have taken about three hours of the CI's two.
+- Cause: the extraction holds each finger and each DAC unit as its own device, about 700 in all, where the schematic had 40 with multipliers.
+- Fix: the tone bench reads 32 cycles after 16 to settle, at 20 points a cycle, and the two-tone bench steps at 12.5 ps (50 points a period of the highest line). The tone gain moved by 0.013 dB at tt.
