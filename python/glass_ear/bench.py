@@ -543,7 +543,7 @@ TWO_TONE_LEVELS_DBM = (-40.0, -36.0)
 TWO_TONE_RETURNS_V = (0.0, 1.0)
 TWO_TONE_WINDOW = 200e-9  # one beat
 TWO_TONE_SETTLE = 50e-9
-TWO_TONE_STEP = 12.5e-12  # 16000 steps a beat, 50 a period of the highest line
+TWO_TONE_STEP = 6.25e-12  # 32000 steps a beat, 100 a period of the highest line
 SLOPE_TOLERANCE = 0.5  # dB/dB about 3
 LINE_AGREEMENT_DB = 1.0
 

@@ -120,4 +120,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Benches too slow on the extracted core
 - Seen: the two-tone bench took 17 minutes at tt and the tone bench 2 minutes a run on the extracted core, against 38 s and 20 s on the schematic. With 20 mismatch samples at four corners the tone bench alone would have taken about three hours of the CI's two.
 - Cause: the extraction holds each finger and each DAC unit as its own device, about 700 in all, where the schematic had 40 with multipliers.
-- Fix: the tone bench reads 32 cycles after 16 to settle, at 20 points a cycle, and the two-tone bench steps at 12.5 ps (50 points a period of the highest line). The tone gain moved by 0.013 dB at tt.
+- Fix: the tone bench reads 32 cycles after 16 to settle, at 20 points a cycle, which brought it to 47 s a run with the trim. The tone gain moved by 0.013 dB at tt. The two-tone bench was tried at 12.5 ps steps (50 points a period of the highest line), and its low IM3 line then rose 3.58 dB/dB with the 1 V return, where 6.25 ps gave 3.04, so it stays at 6.25 ps and takes about 17 minutes, at typical only.
