@@ -20,12 +20,8 @@ proc core_stack {first last x0 y0 x1 y1} {
     }
 }
 
-# One kit generator drawn in its own cell and placed with its origin at x, y
-proc core_place {top name device parameters x y {orient 0}} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+# A drawn cell placed in top with its origin at x, y
+proc core_instance {top name x y {orient 0}} {
     load $top
     set parent [list [format %.3fum $x] [format %.3fum $y]]
     if {$orient == 0} {
@@ -33,6 +29,15 @@ proc core_place {top name device parameters x y {orient 0}} {
     } else {
         getcell $name $orient child 0 0 parent {*}$parent
     }
+}
+
+# One kit generator drawn in its own cell and placed
+proc core_place {top name device parameters x y {orient 0}} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    core_instance $top $name $x $y $orient
 }
 
 proc core_label {name layer x0 y0 x1 y1 index} {
@@ -223,12 +228,7 @@ proc capbank_put {name device parameters x y {orient 0}} {
         core_place capbank $name $device $parameters $x $y $orient
         return
     }
-    set parent [list [format %.3fum $x] [format %.3fum $y]]
-    if {$orient == 0} {
-        getcell $name child 0 0 parent {*}$parent
-    } else {
-        getcell $name $orient child 0 0 parent {*}$parent
-    }
+    core_instance capbank $name $x $y $orient
 }
 
 # One contact of the smallest legal size, centred on x, y
@@ -477,16 +477,6 @@ proc draw_capbank {} {
 }
 
 # BIAS
-proc bias_instance {top name x y orient} {
-    load $top
-    set parent [list [format %.3fum $x] [format %.3fum $y]]
-    if {$orient == 0} {
-        getcell $name child 0 0 parent {*}$parent
-    } else {
-        getcell $name $orient child 0 0 parent {*}$parent
-    }
-}
-
 proc bias_via1 {x y} {
     core_paint m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     core_paint m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -599,7 +589,7 @@ proc draw_bias {} {
         for {set column 0} {$column < 25} {incr column} {
             set x [expr {$x_first + $column*$pitch}]
             if {$row || $column} {
-                bias_instance bias bias_nunit $x $y($row) [expr {$s > 0 ? 0 : 180}]
+                core_instance bias bias_nunit $x $y($row) [expr {$s > 0 ? 0 : 180}]
             }
             set branch [string index [lindex $rows $row] $column]
             if {$branch eq "d"} {
@@ -639,7 +629,7 @@ proc draw_bias {} {
         if {$bit == 0} {
             core_place bias bias_switch sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0} $x_switch $ys
         } else {
-            bias_instance bias bias_switch $x_switch $ys 0
+            core_instance bias bias_switch $x_switch $ys 0
         }
         core_paint m2 [expr {$spine(N$bit) - 0.16}] [expr {$ys - 0.55}] [expr {$x_switch - 0.06}] [expr {$ys - 0.25}]
         bias_via1 $spine(N$bit) [expr {$ys - 0.4}]
@@ -678,7 +668,7 @@ proc draw_bias {} {
         for {set column 0} {$column < [string length $pattern]} {incr column} {
             set x [expr {$px_first + $column*$ppitch}]
             if {$s < 0 || $column} {
-                bias_instance bias bias_punit $x $yrow [expr {$s > 0 ? 0 : 180}]
+                core_instance bias bias_punit $x $yrow [expr {$s > 0 ? 0 : 180}]
             }
             set part [string index $pattern $column]
             if {$part eq "d"} {
@@ -709,7 +699,7 @@ proc draw_bias {} {
             if {$index == 0} {
                 core_place bias bias_$name sky130_fd_pr__nfet_01v8 [list w 1 l $length guard 0 topc 1 botc 0 viagate 0] $x $ys
             } else {
-                bias_instance bias bias_$name $x $ys 0
+                core_instance bias bias_$name $x $ys 0
             }
             lappend stack $name $x $length
             set x [expr {$x + $length/2 + 0.29 + 0.27}]
@@ -770,12 +760,12 @@ proc draw_bias {} {
         if {$name eq "cv1"} {
             core_place bias bias_cv sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} [expr {$x + 15}] 16.27 90
         } else {
-            bias_instance bias bias_cv [expr {$x + 15}] 16.27 90
+            core_instance bias bias_cv [expr {$x + 15}] 16.27 90
         }
         set x [expr {$x + 32.6}]
     }
     foreach x {15.8 50.0} {
-        bias_instance bias bias_cv $x 48.73 270
+        core_instance bias bias_cv $x 48.73 270
     }
     core_place bias bias_cr sky130_fd_pr__cap_mim_m3_1 {w 31 l 31} 84.7 49.23 270
     core_place bias bias_cb4 sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} 115.4 44.73 270

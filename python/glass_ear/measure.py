@@ -192,12 +192,25 @@ def worst_in_band(freq, values, fmin, fmax):
 
 # TONE
 
-def tone_amplitude(time, v, freq, t_start, cycles, points_per_cycle=MIN_GRID_POINTS):
-    """Peak amplitude and phase of v at freq, phase that of a cosine at t = 0."""
+def _resampled(time, v, t_start, duration, shortest, count):
+    """v on count even points from t_start over duration, once the run is known to cover it finely enough."""
     time = _vector("time", time, minimum=2)
     v = _vector("v", v, minimum=2)
     _same_length(time=time, v=v)
     _time_axis(time)
+    t_stop = t_start + duration
+    if t_start < time[0] or t_stop > time[-1] + shortest * 1e-6:
+        raise ValueError(f"window {t_start} to {t_stop} s lies outside the run, {time[0]} to {time[-1]} s")
+    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
+    last = min(np.searchsorted(time, t_stop, side="left"), time.size - 1)
+    if np.max(np.diff(time[first:last + 1])) > shortest / MIN_SOURCE_POINTS:
+        raise ValueError(f"time step in the window exceeds a {MIN_SOURCE_POINTS}th of the shortest period")
+    grid = t_start + np.arange(count) * (duration / count)
+    return grid, np.interp(grid, time, v)
+
+
+def tone_amplitude(time, v, freq, t_start, cycles, points_per_cycle=MIN_GRID_POINTS):
+    """Peak amplitude and phase of v at freq, phase that of a cosine at t = 0."""
     freq = _scalar("freq", freq)
     t_start = _scalar("t_start", t_start)
     if freq <= 0:
@@ -209,18 +222,8 @@ def tone_amplitude(time, v, freq, t_start, cycles, points_per_cycle=MIN_GRID_POI
     if points_per_cycle < MIN_GRID_POINTS:
         raise ValueError(f"points_per_cycle {points_per_cycle} is below {MIN_GRID_POINTS}")
 
-    period = 1 / freq
-    t_stop = t_start + cycles * period
-    if t_start < time[0] or t_stop > time[-1] + period * 1e-6:
-        raise ValueError(f"tone window {t_start} to {t_stop} s lies outside the run, {time[0]} to {time[-1]} s")
-    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
-    last = min(np.searchsorted(time, t_stop, side="left"), time.size - 1)
-    if np.max(np.diff(time[first:last + 1])) > period / MIN_SOURCE_POINTS:
-        raise ValueError(f"time step in the tone window exceeds a {MIN_SOURCE_POINTS}th of a period")
-
     count = cycles * points_per_cycle
-    grid = t_start + np.arange(count) * (period / points_per_cycle)
-    samples = np.interp(grid, time, v)
+    grid, samples = _resampled(time, v, t_start, cycles / freq, 1 / freq, count)
     bin_value = 2 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid))
     return float(abs(bin_value)), float(np.angle(bin_value))
 
@@ -237,10 +240,6 @@ def tone_gain_db(out_amp, in_amp):
 
 def line_amplitudes(time, v, freqs, t_start, duration, points_per_cycle=MIN_GRID_POINTS):
     """Peak amplitude of v at each of freqs, from one DFT over a window that holds whole cycles of all."""
-    time = _vector("time", time, minimum=2)
-    v = _vector("v", v, minimum=2)
-    _same_length(time=time, v=v)
-    _time_axis(time)
     freqs = _positive("freqs", freqs)
     t_start = _scalar("t_start", t_start)
     duration = _scalar("duration", duration)
@@ -250,18 +249,8 @@ def line_amplitudes(time, v, freqs, t_start, duration, points_per_cycle=MIN_GRID
     if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * cycles):
         raise ValueError(f"the window of {duration} s holds no whole number of cycles of every line")
 
-    t_stop = t_start + duration
-    shortest = 1 / freqs.max()
-    if t_start < time[0] or t_stop > time[-1] + shortest * 1e-6:
-        raise ValueError(f"window {t_start} to {t_stop} s lies outside the run, {time[0]} to {time[-1]} s")
-    first = max(np.searchsorted(time, t_start, side="right") - 1, 0)
-    last = min(np.searchsorted(time, t_stop, side="left"), time.size - 1)
-    if np.max(np.diff(time[first:last + 1])) > shortest / MIN_SOURCE_POINTS:
-        raise ValueError(f"time step in the window exceeds a {MIN_SOURCE_POINTS}th of the shortest period")
-
     count = int(np.ceil(points_per_cycle * freqs.max() * duration))
-    grid = t_start + np.arange(count) * (duration / count)
-    samples = np.interp(grid, time, v)
+    grid, samples = _resampled(time, v, t_start, duration, 1 / freqs.max(), count)
     return [float(abs(2 / count * np.sum(samples * np.exp(-2j * np.pi * f * grid)))) for f in freqs]
 
 
