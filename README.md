@@ -1,6 +1,6 @@
 # glass-ear
 
-glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at transistor level, for a radio chip's receive path. It takes the antenna signal through an off-die gate inductor at 1.57542 GHz and drives an on-chip mixer load of 300 fF in parallel with 2 kohm. The input stage is an inductively degenerated cascode whose total gate-source capacitance Ct, the device's own Cgs plus a switched MIM bank from gate to source, sets the input Q. M1 is sized by the fixed-power noise optimum of Shaeffer and Lee with induced gate noise, and the bank carries the trim that puts the match back on frequency. Both trim codes are pins, and a tested Python procedure picks them from the cascode supply current and S11.
+glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at transistor level, for a radio chip's receive path. It takes the antenna signal through an off-die gate inductor at 1.57542 GHz and drives an on-chip mixer load of 300 fF in parallel with 2 kohm. The input stage is an inductively degenerated cascode whose total gate-source capacitance Ct, the device's own Cgs plus a switched MIM bank from gate to source, sets the input Q. M1 is sized by the fixed-power noise optimum of Shaeffer and Lee with induced gate noise, and the bank carries the trim that puts the match back on frequency. Both trim codes are pins, and a tested Python procedure picks them from the cascode supply current and S11. The cascode, the bank and the bias cell are drawn in one Magic script, and every row is judged with them extracted.
 
 ```
  board                                       | glass-ear (SPICE top "lna")
@@ -10,47 +10,98 @@ glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at tran
                      Cpad 100 fF             | +-+--------+               |
                                              | | cascode  |--- drain -----+--- follower --- OUT
                                              | | M1, M2   |                  M3 body tied,   |
-                                             | +-+--------+                  M4 sink     300 fF || 2 kohm
+                                             | +-+--------+                  M4 sink 3 mA 300 fF || 2 kohm
                                              |   capbank (gate to source)
-                                             |   Ls 1.03 nH, Q 8 --- VSS --- 0.2 nH bond
- IREF 20 uA ---> bias: mirror, 4-bit DAC, Vcas stack ---> replica MB/MBc ---> R_B 20 kohm ---> M1 gate
+                                             |   Ls 1.6 nH, Q 8 ---- VSS --- 0.2 nH bond
+ IREF 20 uA ---> bias: 4-bit DAC, PMOS mirror, sink reference, Vcas stack ---> replica MB/MBc ---> R_B ---> M1 gate
  BIAS_TRIM[3:0], CAP_TRIM[3:0] ---> bias, capbank
  VDD, VDD_RF through 1 nH bonds
 ```
 
 ## Results
 
-Every figure below is from the schematic. The leaf cells are not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Each figure was made by `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench and one corner a run, on 2026-12-24 at commit 69e3bd4, after the trim. Mismatch rows give the spread or the worst of 20 fixed-seed samples. The CI's `signoff run` makes these figures again on every landing.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of this commit, on 2026-12-24. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.34 | 1.73 | 1.07 | 1.00 |
-| Gain, RFIN to mixer load (dB) | at least 14 | 21.19 | 18.87 | 20.58 | 21.30 |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -15.8 | -18.8 | -22.5 | -14.3 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.74 | 2.04 | 1.72 | 1.58 |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.68 | 0.73 | 0.68 | 0.63 |
-| Cascode current (mA) | 2.35 to 2.65 | 2.534 | 2.481 | 2.522 | 2.529 |
-| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.410 to 2.579 | 2.433 to 2.562 | 2.441 to 2.562 | 2.423 to 2.607 |
-| Tone gain after power-up (dB) | at least 14 | 21.07 | 18.74 | 20.43 | 21.26 |
-| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 20.79 | 18.59 | 20.01 | 21.04 |
-| Power (mW) | at most 12, tt | 7.87 | | | |
-| Bank span against mid-code Ct (%) | at least 40 (project row) | 60.5 | 67.3 | 66.9 | 54.1 |
-| Trim codes, bias / cap | inside 0 to 15 | 6 / 7 | 8 / 6 | 10 / 6 | 4 / 11 |
-| IIP3 (dBm) | at least -14, tt | not built (model) | | | |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.48 | 1.87 | 1.16 | 1.12 |
+| Gain, RFIN to mixer load (dB) | at least 14 | 17.44 | 16.14 | 17.45 | 17.29 |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -21.8 | -20.9 | -26.7 | -26.6 |
+| Rollett K, 0.1 to 10 GHz | at least 1 | 2.20 | 2.35 | 2.12 | 2.03 |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.66 | 0.66 | 0.65 | 0.70 |
+| Cascode current (mA) | 2.35 to 2.65 | 2.496 | 2.472 | 2.523 | 2.468 |
+| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.457 to 2.541 | | | |
+| Tone gain after power-up (dB) | at least 14 | 17.36 | 16.04 | 17.35 | 17.25 |
+| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 17.09 | | | |
+| Power (mW) | at most 12, tt | 11.17 | | | |
+| Two-tone IIP3, worse load return (dBm) | at least -14, tt (project row) | -12.13 | | | |
+| Bank span against mid-code Ct (%) | at least 40 (project row) | 56.9 | 62.9 | 62.9 | 50.2 |
+| Trim codes, bias / cap | inside 0 to 15 | 7 / 3 | 10 / 2 | 12 / 2 | 4 / 5 |
+| IIP3 of the model (dBm) | at least -14, tt | not built (model) | | | |
 | Model gain error (dB) | at most 1 | not built (model) | | | |
 
-IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The transistor compression sweep (`make compression` at tt on 2026-12-24, commit 69e3bd4, schematic) reads a 1 dB compression point of -31.6 dBm with the mixer load returned to ground and -34.3 dBm with it returned to 1 V, and a trial fit to it puts IIP3 well below the limit, as the pending list records.
+The 20 mismatch samples at tt picked bias codes 4 to 9. The saturation margins that the bias bench prints are at least 156 mV for M1 and 139 mV for MB (ff_cold). IIP3 and the model's gain wait for the model and stand in `signoff/pending`.
+
+### Linearity
+
+The two_tone bench trims the part and then drives two tones at 1.575 and 1.580 GHz, -40 and -36 dBm each, through the board's 50 ohm source, with the mixer load returned to 0 V and to 1 V. It reads the four lines at OUT from one DFT over a 200 ns beat. In the CI run the IM3 lines rose 3.00 to 3.11 dB for each dB of input, and the intercept read -11.20 dBm with the load returned to 0 V and -12.13 dBm returned to 1 V. The row's -14 dBm is met. The plan's budget of -11 dBm at the worse return is not, and `doc/failures.md` records the levers tried.
+
+### Drawn cells
+
+| Configuration | DRC, LVS | Row | Limit | Figure over the four corners (extracted) |
+|---|---|---|---|---|
+| `signoff/cascode.toml` | clean | replica ratio at the trimmed current | 10.09 to 11.16 | 10.72 to 10.82 |
+| `signoff/capbank.toml` | clean | effective step of each bit over its weight (fF) | 7.5 to 14 | 8.80 to 13.88 |
+| `signoff/bias.toml` | clean | largest DAC step over codes 2 to 13 (%) | at most 5 | 4.38 |
+| `signoff/bias.toml` | | least DAC step over the same codes (%) | at least 1 | 2.95 |
+
+### CI
+
+| Stage | Time in the CI run |
+|---|---|
+| install | CI_INSTALL |
+| build (`make all`: netlists, layout, sizing) | CI_BUILD |
+| check (`make check`: tests, four configurations, pending list) | CI_CHECK |
+
+## Drawn core
+
+The cascode, the cap bank and the bias cell are drawn by one Magic script, `layout/core.tcl`, with the kit's device generators and routes at explicit coordinates. `make layout` writes their GDS to `build/layout/`. Ls, Ld, R_q, the tank MIM, the decoupling and the follower stay outside the core as schematics, and the top level keeps wire-load estimates only for the nets between cells.
+
+![The drawn core: cascode, cap bank and bias cell, left to right](doc/plots/core_layout.png)
+
+| Cell | Size (um) | Matching | Own row | Figure (extracted, four corners) |
+|---|---|---|---|---|
+| cascode | 57.2 x 11.4 | M1 and the 8-finger replica MB in one finger row with MB at the centre and two dummies at each end, M2 and MBc the same directly above; G, S and D on metal3 and metal4 over the rows | replica ratio at the trimmed current, 85/8 within 5 % (10.09 to 11.16) | 10.72 to 10.82 |
+| capbank | 47.0 x 61.8 | 15 equal MIM units in a 6 x 6 grid inside a ring of 20 dummies and one spare, each switch under its unit, equal gate and source routes | effective step at each bit over its weight, 7.5 to 14 fF | 8.80 to 13.88 fF |
+| bias | 131 x 66 | the DAC's 203 units of 1 x 4 um and 72 dummies in 11 rows, each branch point-symmetric about the centre; the PMOS mirror interleaved in two rows; the bypass MIMs over the devices | largest relative DAC step over codes 2 to 13, at most 5 %; least step at least 1 % | 4.38 % at most, 2.95 % at least |
+
+Each cell has its own configuration of kind analog (`signoff/cascode.toml`, `capbank.toml`, `bias.toml`) with the four corners of the specification, DRC in the kit's KLayout deck and in Magic, LVS and extraction. `signoff/lna.toml` gives each drawn cell its layout, so every trimmed bench simulates the three cells as Magic extracts them, with capacitance only. Each bench prints the view of each cell and fails when a drawn cell comes as its schematic. Two faults are planted in copies: a bank switch's gate cut onto the wrong bit line (`tests/faults/capbank_switch_gate.patch`, which LVS must catch) and the bias cell's bit-3 input wired to BIAS_TRIM2 at the top level (`tests/faults/bias_bit_weight.patch`, which the bias row must catch).
+
+## Trim and crossings
+
+The trim reads the cascode current at each of the 16 bias codes and keeps the code nearest 2.5 mA, then reads S11 over the band at each of the 16 cap codes and keeps the best. The DAC gives (62 + 3 code)/80 of nominal, so one code is 3.75 % of nominal and at most 4.4 % of the current from code 2 up. The corners and crossings pick bias codes 4 to 12, which leaves at least two codes spare at each end.
+
+`make crossings` runs the bias bench, the tone bench and the capbank deck once at each crossing condition of `benches/crossings.toml`, on the extracted core, and is not part of CI. The figures below come from that run on the tree of commit 35197bc, whose circuit and layout are those of this commit.
+
+| Condition | Bias / cap code | Cascode current (mA) | Worst in-band S11 (dB) | Tone gain (dB) | Bank span (%) | M1 / MB saturation margin (mV) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, res and cap low | 12 / 5 | 2.523 | -26.8 | 17.13 | 47.7 | 157 / 146 |
+| ff, 85 C, 1.62 V, res and cap high | 4 / 2 | 2.454 | -21.7 | 16.64 | 65.3 | 224 / 208 |
+| tt, res and cap low | 7 / 5 | 2.496 | -22.8 | 16.68 | 49.1 | 198 / 183 |
+| tt, res and cap high | 7 / 2 | 2.496 | -23.4 | 16.92 | 64.7 | 198 / 183 |
+
+Every block works at every crossing, and every figure there meets its row's limit. The picks stay inside both ranges, and none needed a row of its own.
 
 ## Use
 
 ```
-make          # netlists of the leaf cells and the sizing report
+make          # netlists of the leaf cells, the drawn core's GDS and the sizing report
 make check    # unit tests, signoff run on every configuration in signoff/, and the pending list
 ```
 
-The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem and the SKY130 kit under `PDK_ROOT`.
+The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem, Magic and the SKY130 kit under `PDK_ROOT`.
 
-While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`, and `make bench-nf` (and the other bench names) runs a bench at typical with bias code 6 and cap code 7 held and no trim. `make compression` runs the transistor compression sweep at typical after trim, and `make plots` redraws the datasheet's curves in `doc/plots/`.
+While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other bench names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `make crossings` runs the crossing conditions, `make compression` the transistor compression sweep at typical after trim, and `make plots` redraws the datasheet's curves and the plot of the drawn core in `doc/plots/` (it needs matplotlib and KLayout's Python module).
 
 ## Layout of the repository
 
@@ -58,8 +109,9 @@ While designing, one bench runs at one corner with `signoff sim signoff/lna.toml
 |---|---|
 | `xschem/` | leaf cells `cascode`, `capbank`, `bias`, `follower`, with their symbols |
 | `spice/` | top level `lna` and the lumped inductor model |
-| `benches/` | the board file and one deck a row, plus the compression sweep |
+| `layout/` | `core.tcl`, the Magic script that draws cascode, capbank and bias |
+| `benches/` | the board file, one deck a row, the cells' own decks, the compression sweep and the crossing conditions |
 | `python/glass_ear/` | sizing script, trim procedure, measurements, bench runner and its ngspice driver, plots |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, its copy of the locked limits and the pending list |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes and plots |

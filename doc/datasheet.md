@@ -2,7 +2,7 @@
 
 glass-ear amplifies the GPS L1 signal at 1.57542 GHz from an off-die 20 nH gate inductor into an on-chip mixer. It is an inductively degenerated cascode with a switched MIM bank from M1's gate to its source, a tuned load de-Q'd to a loaded Q near 4, and a body-tied source follower. Production trim sets the cascode current with BIAS_TRIM and the input match with CAP_TRIM at each part.
 
-All figures below are from the schematic: the leaf cells are not drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built yet. Each figure names the run that made it.
+The cascode, the cap bank and the bias cell are drawn, and every figure below comes from their extracted layout with the follower, the inductors and the tank as schematics. The behavioural model is not built yet. Each figure names the run that made it.
 
 ## Pins
 
@@ -28,7 +28,7 @@ All figures below are from the schematic: the leaf cells are not drawn yet, so n
 
 ## Trim
 
-The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 6.25 % of nominal, and a cap code steps Ct by about 10 fF.
+The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 3.75 % of nominal, which is at most 4.4 % of the current from code 2 up, and a cap code steps Ct by about 11 fF at tt.
 
 ## Performance
 
@@ -55,7 +55,7 @@ IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The
 
 ## Curves
 
-The curves are at tt with bias code 6 and cap code 7, which is what the trim picks at tt. They were drawn by `make plots` (`python/glass_ear/plots.py`) on the schematic.
+The curves are at tt with bias code 7 and cap code 3, which is what the trim picks at tt. They were drawn by `make plots` (`python/glass_ear/plots.py`) on the extracted core.
 
 ![S11 and gain at tt](plots/match_gain_tt.png)
 
