@@ -29,7 +29,7 @@ First review
      - With M2 and MBc on a supply, MBc runs in triode and MB's drain sits 0.2 to 0.48 V from M1's, so the replica misses M1's current at ff_cold.
      - blocks bias
      - Low-voltage cascode: Vcas from a two-device stack fed from the reference mirror, bypassed by 10.9 pF, drives M2 and MBc, and MB takes its gate from MBc's drain.
-     - ``bias`` row at every corner, with the bias bench's printed saturation margins of M1, M2, MB and MBc (CI). The crossing runs at ss_cold and at fast, hot and low supply have not been run yet (``crossings`` in the pending list).
+     - ``bias`` row at every corner, with the bias bench's printed saturation margins of M1, M2, MB and MBc (CI). The crossing runs (``make crossings``, outside CI) at ss, -40 C, 1.62 V with res and cap low and at ff, 85 C, 1.62 V with res and cap high read 2.52 and 2.45 mA after trim, with M1 and MB at least 146 mV in saturation (README).
    * - R4
      - An undamped tank of Q 8 and a grounded-body follower take the ss_hot gain to the 14 dB line.
      - blocks gain and function
@@ -107,7 +107,7 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
      - The repair of the intercept was measured without M3's well junction. The first circuit's stand-in was the p-well to n+ diode, 3.5 times the capacitance of the real p-well to deep n-well junction, and a well of 85 um2 still puts 40 to 60 fF of nonlinear capacitance at OUT.
      - costs the IIP3 margin
      - The follower carries the kit's p-well to deep n-well junction at 85 um2 and 44 um, the sink is 3 mA from a fixed mirror of IREF, and the gain from the pin is 17.5 dB at tt. The next lever, a narrower M1, made IM3 worse and was dropped. The flipped follower was not taken (see the failure notes).
-     - ``two_tone`` row at tt, both load returns: -12.1 dBm with the load returned to 1 V and -11.0 dBm returned to 0 V (CI). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
+     - ``two_tone`` row at tt, both load returns: -12.1 dBm with the load returned to 1 V and -11.2 dBm returned to 0 V (CI). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
    * - R11
      - A compression fit that runs to 1 dB of droop reaches into the follower's clipping and reads the clip, not the third-order term.
      - blocks iip3 and model_gain
@@ -117,12 +117,12 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
      - At -50 dBm a tone, IM3 at OUT sits near the solver's error, so the two IM3 lines disagree and the intercept moves with the level.
      - blocks two_tone
      - The two_tone bench runs at -40 and -36 dBm a tone, fails unless IM3 rises 3 +- 0.5 dB for each dB of input and the lower and upper lines agree within 1 dB, and reads the intercept from the lower level.
-     - ``two_tone`` row and its checks (CI); slopes of 3.04 to 3.12 dB/dB at tt. The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
+     - ``two_tone`` row and its checks (CI); slopes of 3.00 to 3.11 dB/dB at tt. The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
    * - R13
      - Ct includes M1's Cgs, which lives in the cascode cell, so the bank's span judged on the bank alone reads about 96 %, and a bank of +-12.5 % would pass.
      - blocks bank_span once drawn
      - ``bank_span`` stays in ``signoff/lna.toml`` on the extracted cascode and bank together. The bank's own configuration judges its effective step at each bit.
-     - ``bank_span`` row at every corner (CI). ``unit_step`` row in ``signoff/capbank.toml``: 8.8 to 13.9 fF a unit over the four corners against 7.5 to 14 fF (CI).
+     - ``bank_span`` row at every corner (CI). ``unit_step`` row in ``signoff/capbank.toml``: 8.80 to 13.88 fF a unit over the four corners against 7.5 to 14 fF (CI).
    * - R14
      - The follower's sink mirrored the DAC's summing node, so it moved with the bias code, and the DAC's 6.25 % step was 10 % of the current at code 0.
      - costs IIP3 and bias margin

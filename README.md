@@ -20,7 +20,7 @@ glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at tran
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of this commit, on 2026-12-24. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit b43fe18, on 2026-12-24. Later commits changed only documents. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -57,11 +57,11 @@ The two_tone bench trims the part and then drives two tones at 1.575 and 1.580 G
 
 ### CI
 
-| Stage | Time in the CI run |
+| Stage | Time in the CI run of commit b43fe18 (total 1342 s) |
 |---|---|
-| install | CI_INSTALL |
-| build (`make all`: netlists, layout, sizing) | CI_BUILD |
-| check (`make check`: tests, four configurations, pending list) | CI_CHECK |
+| install | 1 s |
+| build (`make all`: netlists, layout, sizing) | 30 s |
+| check (`make check`: tests, four configurations, pending list) | 1311 s, of which 1244 s is the spec check of `signoff/lna.toml` |
 
 ## Drawn core
 

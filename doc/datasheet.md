@@ -32,26 +32,27 @@ The cascode current is read from VDD_RF at each of the 16 bias codes in one tran
 
 ## Performance
 
-Every figure below is from the schematic. The leaf cells are not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Each figure was made by `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench and one corner a run, on 2026-12-24 at commit 69e3bd4, after the trim. Mismatch rows give the spread or the worst of 20 fixed-seed samples. The CI's `signoff run` makes these figures again on every landing.
+The figures come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/lna.toml`) of commit b43fe18 on 2026-12-24, after the trim. The cascode, the bank and the bias cell are their Magic extraction with capacitance only, and the follower, the inductors and the tank are schematics. Mismatch rows give the spread or the worst of 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.34 | 1.73 | 1.07 | 1.00 |
-| Gain, RFIN to mixer load (dB) | at least 14 | 21.19 | 18.87 | 20.58 | 21.30 |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -15.8 | -18.8 | -22.5 | -14.3 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.74 | 2.04 | 1.72 | 1.58 |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.68 | 0.73 | 0.68 | 0.63 |
-| Cascode current (mA) | 2.35 to 2.65 | 2.534 | 2.481 | 2.522 | 2.529 |
-| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.410 to 2.579 | 2.433 to 2.562 | 2.441 to 2.562 | 2.423 to 2.607 |
-| Tone gain after power-up (dB) | at least 14 | 21.07 | 18.74 | 20.43 | 21.26 |
-| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 20.79 | 18.59 | 20.01 | 21.04 |
-| Power (mW) | at most 12, tt | 7.87 | | | |
-| Bank span against mid-code Ct (%) | at least 40 (project row) | 60.5 | 67.3 | 66.9 | 54.1 |
-| Trim codes, bias / cap | inside 0 to 15 | 6 / 7 | 8 / 6 | 10 / 6 | 4 / 11 |
-| IIP3 (dBm) | at least -14, tt | not built (model) | | | |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.48 | 1.87 | 1.16 | 1.12 |
+| Gain, RFIN to mixer load (dB) | at least 14 | 17.44 | 16.14 | 17.45 | 17.29 |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -21.8 | -20.9 | -26.7 | -26.6 |
+| Rollett K, 0.1 to 10 GHz | at least 1 | 2.20 | 2.35 | 2.12 | 2.03 |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.66 | 0.66 | 0.65 | 0.70 |
+| Cascode current (mA) | 2.35 to 2.65 | 2.496 | 2.472 | 2.523 | 2.468 |
+| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.457 to 2.541 | | | |
+| Tone gain after power-up (dB) | at least 14 | 17.36 | 16.04 | 17.35 | 17.25 |
+| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 17.09 | | | |
+| Power (mW) | at most 12, tt | 11.17 | | | |
+| Two-tone IIP3, worse load return (dBm) | at least -14, tt (project row) | -12.13 | | | |
+| Bank span against mid-code Ct (%) | at least 40 (project row) | 56.9 | 62.9 | 62.9 | 50.2 |
+| Trim codes, bias / cap | inside 0 to 15 | 7 / 3 | 10 / 2 | 12 / 2 | 4 / 5 |
+| IIP3 of the model (dBm) | at least -14, tt | not built (model) | | | |
 | Model gain error (dB) | at most 1 | not built (model) | | | |
 
-IIP3 and the model's gain wait for the model and stand in `signoff/pending`. The transistor compression sweep (`make compression` at tt on 2026-12-24, commit 69e3bd4, schematic) reads a 1 dB compression point of -31.6 dBm with the mixer load returned to ground and -34.3 dBm with it returned to 1 V, and a trial fit to it puts IIP3 well below the limit, as the pending list records.
+The two-tone intercept is the transistor circuit's, from two tones at 1.575 and 1.580 GHz at -40 and -36 dBm each: -11.20 dBm with the mixer load returned to 0 V and -12.13 dBm returned to 1 V. IIP3 of the model and the model's gain error wait for the model and stand in `signoff/pending`. The compression sweep of the first circuit is not repeated here, and it will be run again for the model's fit.
 
 ## Curves
 

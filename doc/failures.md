@@ -121,3 +121,18 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the two-tone bench took 17 minutes at tt and the tone bench 2 minutes a run on the extracted core, against 38 s and 20 s on the schematic. With 20 mismatch samples at four corners the tone bench alone would have taken about three hours of the CI's two.
 - Cause: the extraction holds each finger and each DAC unit as its own device, about 700 in all, where the schematic had 40 with multipliers.
 - Fix: the tone bench reads 32 cycles after 16 to settle, at 20 points a cycle, which brought it to 47 s a run with the trim. The tone gain moved by 0.013 dB at tt. The two-tone bench was tried at 12.5 ps steps (50 points a period of the highest line), and its low IM3 line then rose 3.58 dB/dB with the 1 V return, where 6.25 ps gave 3.04, so it stays at 6.25 ps and takes about 17 minutes, at typical only.
+
+## Bias picks near the top of the DAC on the extracted core
+- Seen: with the DAC's base at 58 units, the extracted core picked bias code 13 at ss_cold, and one of its 20 mismatch samples railed at code 15 (`signoff sim signoff/lna.toml bias --corner ss_cold`).
+- Cause: M2 at 0.25 um lowered MID by about 35 mV, so M1 needs about 2.5 % more replica current than before at every corner.
+- Fix: the base went to 62 units, two more units on each side of the array's centre. The corners now pick codes 4 to 12, and the mismatch samples 2 to 14 over the four corners.
+
+## Planted bit-weight fault not caught as a row failure
+- Seen: with the bias cell's bit-3 input wired to BIAS_TRIM2, the bias bench stopped with "bias code 9: current equals that of code 1, a stale meas" at every corner, and signoff's fault check counted no catch (CI run of commit 1752173).
+- Cause: an aliased bit line makes codes 8 to 15 repeat 0 to 7, and the trim refuses repeated readings before it picks a code. Signoff needs the row itself to go from pass to fail, and a bench that errors is no catch.
+- Fix: that fault stays in as a listed miss in the pending list, and a second fault, the replica mirror drawn and netlisted with 24 units instead of 48, is caught by the bias row (1.63 mA at code 15, tt).
+
+## Layout rule slips
+- The bank's gate stubs ended 0.1 um short of T0's via, which left 0.075 um of metal1 around the via against 0.085 um. The stubs now run 0.1 um past it.
+- M4D's gate and drain vias in the bias cell came 0.135 um apart. Both are VB4, so they are one metal1 block with one via.
+- The risers of REP, VCAS and VB4 to metal4 sat within 1.34 um of the MIMs. They now sit in 4.2 um gaps between the capacitors.
