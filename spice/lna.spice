@@ -17,12 +17,16 @@ cw_rep rep VSS 10f
 cw_vcas vcas VSS 4f
 
 * DEGENERATION
-* Ls plus the 0.2 nH ground bond sets the real part of the input
+* Ls plus the 0.2 nH ground bond sets the real part of the input. 1.6 nH
+* because the drawn gate's 27 fF to ground, behind Lg, scales the real part
+* at the port down to 30 ohm with 1.03 nH
 xls source VSS inductor l=1.6n q=8
 
 * TANK
 * Ld is de-Q'd to a loaded Q near 4 so that a MIM corner detunes it little
 xld VDD_RF drain inductor l=13n q=8
+* R_q of 3.5 um sets 17.4 dB from RFIN to OUT at tt, the gain that the
+* follower's swing allows for the intercept
 xrq VDD_RF drain VSS sky130_fd_pr__res_high_po_2p85 l=3.5 mult=1
 xct drain VDD_RF sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mult=1
 

@@ -236,3 +236,18 @@ def test_steady_hold_flattens_every_source():
 def test_steady_hold_refuses_unread_reference(printed):
     with pytest.raises(bench.BenchError):
         bench.Circuit(PrintingSpice(printed), 1.8).hold_steady(6, 7)
+
+
+def test_by_hand_takes_the_extraction(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    for cell in ("cascode", "follower"):
+        write(tmp_path / "build" / "xschem", f"* {cell}\n.subckt {cell} A\n.ends\n", f"{cell}.spice")
+    write(tmp_path / "build" / "extracted", EXTRACTED_CASCODE, "cascode.spice")
+    corner = bench.corner_from_environment()
+    assert corner["views"] == {"cascode": "extracted", "follower": "schematic"}
+    assert bench.rename_probes([PROBE.format("xm1")], corner) == [PROBE.format("x2")]

@@ -180,6 +180,7 @@ def corner_from_environment():
         "lines": [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
                   ".param vdd=1.8 iref=20e-6"] + [f".include {cell}" for cell in cells],
         "views": {cell.stem: "extracted" if cell.parent.name == "extracted" else "schematic" for cell in cells},
+        "netlist_text": "\n".join(cell.read_text() for cell in cells),
     }
 
 

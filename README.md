@@ -69,7 +69,7 @@ The cascode, the cap bank and the bias cell are drawn by one Magic script, `layo
 
 ![The drawn core: cascode, cap bank and bias cell, left to right](doc/plots/core_layout.png)
 
-| Cell | Size (um) | Matching | Own row | Figure (extracted, four corners) |
+| Cell | Size (um, drawn GDS from `make layout`) | Matching | Own row | Figure (extracted, four corners) |
 |---|---|---|---|---|
 | cascode | 57.2 x 11.4 | M1 and the 8-finger replica MB in one finger row with MB at the centre and two dummies at each end, M2 and MBc the same directly above; G, S and D on metal3 and metal4 over the rows | replica ratio at the trimmed current, 85/8 within 5 % (10.09 to 11.16) | 10.72 to 10.82 |
 | capbank | 47.0 x 61.8 | 15 equal MIM units in a 6 x 6 grid inside a ring of 20 dummies and one spare, each switch under its unit, equal gate and source routes | effective step at each bit over its weight, 7.5 to 14 fF | 8.80 to 13.88 fF |

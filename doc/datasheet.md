@@ -28,7 +28,7 @@ The cascode, the cap bank and the bias cell are drawn, and every figure below co
 
 ## Trim
 
-The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 3.75 % of nominal, which is at most 4.4 % of the current from code 2 up, and a cap code steps Ct by about 11 fF at tt.
+The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 3.75 % of nominal, which is at most 4.4 % of the current from code 2 up, and a cap code steps Ct by 10.8 to 11.4 fF for each unit at tt (the capbank configuration's unit_step row in the CI run of commit b43fe18).
 
 ## Performance
 

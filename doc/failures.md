@@ -136,3 +136,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The bank's gate stubs ended 0.1 um short of T0's via, which left 0.075 um of metal1 around the via against 0.085 um. The stubs now run 0.1 um past it.
 - M4D's gate and drain vias in the bias cell came 0.135 um apart. Both are VB4, so they are one metal1 block with one via.
 - The risers of REP, VCAS and VB4 to metal4 sat within 1.34 um of the MIMs. They now sit in 4.2 um gaps between the capacitors.
+
+## Benches by hand on the extraction
+- Seen: `python -m glass_ear.bench benches/gain.sp --codes 7,3` stopped with a KeyError once `make extract` had written the drawn cells.
+- Cause: outside signoff the runner took the extracted cells but kept no netlist text for the cascode's probes to be looked up in.
+- Fix: the by-hand corner carries the text of the cells it includes, and a unit test runs that path.
