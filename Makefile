@@ -8,11 +8,12 @@ GDS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd tt_rc_low tt_rc_high
+CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists layout extract sizing check test signoff pending compression crossings plots clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout extract sizing check test signoff pending model crossings plots clean $(BENCHES:%=bench-%)
 
-all: netlists layout sizing
+all: netlists layout sizing model
 
 netlists: $(NETLISTS)
 
@@ -34,13 +35,23 @@ $(GDS) &: layout/core.tcl
 	  test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds was not written"; exit 1; }; \
 	done
 
+# the old OSDI file is removed first, so that a stale one never passes for a failed build
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf model/lna.va -o $@
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
 # signoff's own extraction of the drawn cells, for the benches and plots run by hand
 extract: netlists layout
 	signoff extract signoff/lna.toml $(DRAWN)
 
 sizing: build/sizing/report.md
 
-build/sizing/report.md: python/glass_ear/sizing.py
+build/sizing/report.md: python/glass_ear/sizing.py python/glass_ear/noise_optimum.py python/glass_ear/sizing_runs.py \
+  python/glass_ear/sizing_report.py python/glass_ear/ngspice.py python/glass_ear/bench.py
 	$(PYTHON) -m glass_ear.sizing --out build/sizing
 
 check: test signoff pending
@@ -63,11 +74,6 @@ pending:
 $(BENCHES:%=bench-%): bench-%: extract
 	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,3
 
-# the transistor compression sweep at typical, after trim, for the model's fit
-compression: extract
-	@mkdir -p build/compression
-	$(PYTHON) -m glass_ear.bench benches/compression.sp | tee build/compression/tt.txt
-
 # the crossing runs, outside CI: bias, tone and the bank at each condition of benches/crossings.toml
 crossings: netlists layout
 	@mkdir -p build/crossings
@@ -79,9 +85,23 @@ crossings: netlists layout
 	  done; \
 	done
 
-# the datasheet's curves at typical and the drawn core; the PNGs are committed beside their generators
-plots: extract doc/plots/core_layout.png
-	$(PYTHON) -m glass_ear.plots --codes 7,3
+# the datasheet's curves, outside CI: the trimmed extracted core at each corner of benches/curves.toml;
+# the PNGs are committed beside their generators
+plots: extract model doc/plots/core_layout.png
+	@mkdir -p build/curves
+	@for corner in $(CURVE_CORNERS); do \
+	  signoff sim benches/curves.toml curves --corner $$corner --samples 0 --out build/curves/$$corner \
+	    >build/curves/$$corner.txt 2>&1 || { cat build/curves/$$corner.txt; exit 1; }; \
+	  grep "^curves $$corner:" build/curves/$$corner.txt || { echo "no picks from curves at $$corner"; exit 1; }; \
+	done
+	$(PYTHON) -m glass_ear.bench benches/compression.sp >build/curves/compression.txt
+	@for bench in model two_tone; do \
+	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 --out build/curves/$$bench \
+	    >build/curves/$$bench.txt 2>&1 || { cat build/curves/$$bench.txt; exit 1; }; \
+	done
+	$(PYTHON) -m glass_ear.plots $(foreach corner,$(CURVE_CORNERS),build/curves/$(corner)/spec/curves/$(corner)/curves.json) \
+	  --model-log build/curves/model/spec/model/tt/command.log --two-tone-log build/curves/two_tone/spec/two_tone/tt/command.log \
+	  --compression-log build/curves/compression.txt
 
 doc/plots/core_layout.png: $(GDS) python/glass_ear/layout_plot.py
 	$(PYTHON) -m glass_ear.layout_plot

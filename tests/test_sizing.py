@@ -4,10 +4,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from glass_ear import sizing
-from glass_ear.sizing import (
+from glass_ear import noise_optimum, sizing_runs
+from glass_ear.noise_optimum import (
     InputNetwork,
-    NoiseCase,
     Optimum,
     SizingError,
     VelocitySaturation,
@@ -18,21 +17,25 @@ from glass_ear.sizing import (
     golden_minimum,
     input_impedance,
     noise_factor_40,
-    noise_results,
     p_0,
-    parse_values,
-    poly_sheet_resistance,
     polynomial_p,
     q_l_of_power,
     q_l_optimum_fixed_power,
-    simulated_minimum,
     solve_match,
-    take,
-    verdict,
     width_for_q_l,
 )
+from glass_ear.sizing import simulated_minimum, verdict
+from glass_ear.sizing_runs import (
+    NoiseCase,
+    check_log,
+    noise_results,
+    parse_values,
+    poly_sheet_resistance,
+    real_samples,
+    take,
+)
 
-W0 = sizing.OMEGA0
+W0 = noise_optimum.OMEGA0
 
 
 def noise_factor_31(q_l, omega_t, gamma, delta, c, rho, k=1.0):
@@ -206,14 +209,14 @@ def test_full_network_matches_and_keeps_bank_positive():
                                    c_gb=35e-15, c_sb=60e-15, g_mb=5e-3, g_ds=2e-3))
     assert abs(input_impedance(net) - 50) < 1e-6
     assert net.c_t > net.c_gs
-    held = sizing.best_c_t(replace(net, c_t=1.1 * net.c_t))
+    held = noise_optimum.best_c_t(replace(net, c_t=1.1 * net.c_t))
     assert held.c_t == pytest.approx(net.c_t, rel=1e-4)
 
 
 def test_solve_for_lg_and_ls_at_fixed_ct():
     base = solve_match(ideal())
     net = solve_match(replace(ideal(), c_t=base.c_t), unknowns=("l_g", "l_s"))
-    assert net.l_g == pytest.approx(sizing.L_GATE, rel=1e-6)
+    assert net.l_g == pytest.approx(noise_optimum.L_GATE, rel=1e-6)
     assert net.l_s == pytest.approx(base.l_s, rel=1e-6)
 
 
@@ -256,6 +259,77 @@ def test_take_refuses_missing_and_non_finite():
         take({"gm": float("nan")}, "gm", "run")
 
 
+HSA = "stdout Note: Compatibility modes selected: hs a"
+
+
+def test_log_needs_the_hsa_note_and_no_error():
+    check_log(["stdout ******", HSA, "stdout No. of Data Rows : 1"], "run")
+    with pytest.raises(SizingError, match="hsa"):
+        check_log(["stdout Note: No compatibility mode selected!"], "run")
+    with pytest.raises(SizingError, match="singular"):
+        check_log([HSA, "stderr Warning: singular matrix:  check node d1_w60"], "run")
+    with pytest.raises(SizingError, match="aborted"):
+        check_log([HSA, "stdout simulation(s) aborted"], "run")
+
+
+def test_samples_must_be_real_and_finite():
+    assert real_samples(np.array([0.5, 0.505]), "sweep_vgs", "run").tolist() == [0.5, 0.505]
+    for garbled in (np.array([]), np.array([1.0, np.nan]), np.array([1.0 + 1j]), np.ones((2, 2))):
+        with pytest.raises(SizingError):
+            real_samples(garbled, "sweep_id", "run")
+
+
+class ScriptedSpice:
+    """Answers a deck's control lines from a script: every analysis but the stuck one makes a plot."""
+
+    def __init__(self, printed=None, vectors=None, stuck=None):
+        self.printed = printed or {}
+        self.vectors = vectors or {}
+        self.stuck = stuck
+        self.plot = "const"
+        self.count = 0
+
+    def load(self, lines):
+        self.netlist = lines
+
+    def command(self, line):
+        word = line.split()[0]
+        if word in ("op", "ac", "noise", "dc") and word != self.stuck:
+            self.count += 1
+            self.plot = f"{word}{self.count}"
+        return self.printed.get(line, [])
+
+    def current_plot(self):
+        return self.plot
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+DECK = ["* study", "r1 a 0 1k", ".control", "set num_threads=1", "op", "let a = v(a)", "print a",
+        "dc v1 0 1 0.5", "let sweep_vgs = v(a)", "ac lin 1 1e9 1e9", "let b = mag(v(a))", "print b",
+        ".endc", ".end"]
+
+
+def test_play_reads_each_vector_from_its_own_plot():
+    spice = ScriptedSpice(printed={"print a": ["a = 1.000000e+00"], "print b": ["b = 2.000000e+00"]},
+                          vectors={"dc2.sweep_vgs": np.array([0.0, 0.5, 1.0]), "ac3.sweep_vgs": np.zeros(1)})
+    printed, vectors = sizing_runs.play(spice, DECK, "run", ("sweep_vgs",))
+    assert spice.netlist == ["* study", "r1 a 0 1k", ".end"]
+    assert printed == ["a = 1.000000e+00", "b = 2.000000e+00"]
+    assert vectors["sweep_vgs"].tolist() == [0.0, 0.5, 1.0]
+
+
+def test_play_fails_on_a_stale_plot_or_a_missing_vector():
+    with pytest.raises(SizingError, match="made no plot"):
+        sizing_runs.play(ScriptedSpice(stuck="ac"), DECK, "run")
+    with pytest.raises(SizingError, match="never made"):
+        sizing_runs.play(ScriptedSpice(), DECK, "run", ("sweep_id",))
+    twice = DECK[:6] + ["let a = v(a)"] + DECK[6:]
+    with pytest.raises(SizingError, match="twice"):
+        sizing_runs.play(ScriptedSpice(), twice, "run")
+
+
 def test_sheet_resistance_read_from_the_kit_files(tmp_path):
     library = tmp_path / "sky130.lib.spice"
     (tmp_path / "continuous").mkdir()
@@ -267,17 +341,17 @@ def test_sheet_resistance_read_from_the_kit_files(tmp_path):
 
 
 def noise_case():
-    point = sizing.OperatingPoint(fingers=60, v_gs=0.86, v_ds=0.3, g_m=25e-3, g_mb=4e-3, g_ds=2e-3, c_gs=66e-15,
+    point = sizing_runs.OperatingPoint(fingers=60, v_gs=0.86, v_ds=0.3, g_m=25e-3, g_mb=4e-3, g_ds=2e-3, c_gs=66e-15,
                                   c_gs_total=96e-15, c_gd=30e-15, c_gb=24e-15, c_gso=30e-15, c_sb=60e-15,
                                   drain_gain=-1.0)
     return NoiseCase("w60", point, solve_match(InputNetwork(g_m=25e-3)))
 
 
 def noise_values(temperature, factor=1.3, gain=9.0):
-    source = math.sqrt(4 * sizing.BOLTZMANN * temperature * 50) * gain
+    source = math.sqrt(4 * sizing_runs.BOLTZMANN * temperature * 50) * gain
     total = source * math.sqrt(factor)
     values = {"zin_re": 50.0, "zin_im": 0.0, "gain": gain, "q_l": 4.0, "total": total,
-              "input": total / gain * math.sqrt(sizing.T0 / temperature), "source": source, "m1": 0.3 * source}
+              "input": total / gain * math.sqrt(sizing_runs.T0 / temperature), "source": source, "m1": 0.3 * source}
     return {f"w60_{key}": value for key, value in values.items()}
 
 
@@ -301,7 +375,7 @@ def test_missing_noise_reading_fails():
 
 
 def test_noise_deck_sets_the_source_at_290_k_and_the_control():
-    deck = "\n".join(sizing.noise_deck("kit.lib", [noise_case()], "nshort_model.32"))
+    deck = "\n".join(sizing_runs.noise_deck("kit.lib", [noise_case()], "nshort_model.32"))
     assert "dtemp=-10.1500" in deck and "temp=16.85" not in deck
     assert "altermod xm1_w60:nshort_model.32 tnoimod=0" in deck
     assert ".options sparse" in deck and "set num_threads=1" in deck

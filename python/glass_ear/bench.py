@@ -77,13 +77,25 @@ def read_deck(path):
 
 
 def by_hand_init():
-    """Outside signoff, give ngspice the same init as a sign-off run: one thread, HSPICE-style binning."""
+    """A .spiceinit with the sign-off run's init, for a libngspice started in that folder."""
     if os.environ.get("SPICE_USERINIT_DIR"):
         return
     folder = ROOT / "build" / "bench" / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
+# libngspice reads .spiceinit from its working folder alone, never from SPICE_USERINIT_DIR,
+# so the sign-off run's init is given as commands before the circuit loads
+SESSION = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+
+
+def open_spice(log=None):
+    spice = Ngspice(log=log)
+    for line in SESSION:
+        spice.command(line)
+    return spice
 
 
 # Cells with a layout; under signoff each must come as its extraction
@@ -485,9 +497,8 @@ PORT_RESISTOR = "rport2"
 
 # COMPRESSION
 
-# At -27 dBm the drain swings so far that ngspice stops on a vanishing time step,
-# and the gain is down 1.6 dB by -30 dBm, so the sweep ends there.
-COMPRESSION_LEVELS_DBM = (-60, -54, -48, -45, -42, -39, -36, -34.5, -33, -31.5, -30)
+# The sweep runs on past the 1 dB point, into the follower's clipping near -22 dBm
+COMPRESSION_LEVELS_DBM = (-50, -45, -40, -36, -33, -30, -28, -26, -24, -22, -20)
 COMPRESSION_RETURNS_V = (0.0, 1.0)
 COMPRESSION_SETTLE = 20e-9
 
@@ -517,7 +528,7 @@ def compression_sweep(spice, circuit, codes, out, cycles=64):
             gain = measure.tone_gain_db(out_amp, source_emf(level))
             phase = float(np.degrees(np.angle(np.exp(1j * (out_phase + np.pi / 2)))))
             gains.append(gain)
-            out([f"compression return_v={mixer_return:g} port_dbm={level} gain_db={gain:.5f} "
+            out([f"wide_sweep return_v={mixer_return:g} port_dbm={level} gain_db={gain:.5f} "
                  f"phase_deg={phase:.4f} out_peak_mv={1e3 * out_amp:.3f}"])
         tag = "gnd" if mixer_return == 0 else "1v"
         figures[f"small_signal_gain_{tag}_db"] = gains[0]
@@ -549,21 +560,21 @@ SLOPE_TOLERANCE = 0.5  # dB/dB about 3
 LINE_AGREEMENT_DB = 1.0
 
 
-def two_tone(spice, circuit, codes, out):
+def two_tone(spice, circuit, codes, out, returns=TWO_TONE_RETURNS_V, step=TWO_TONE_STEP, levels=TWO_TONE_LEVELS_DBM):
     low, high = TWO_TONE_FREQS
     freqs = (low, high, 2 * low - high, 2 * high - low)
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     figures = {}
-    for mixer_return in TWO_TONE_RETURNS_V:
+    for mixer_return in returns:
         tag = "gnd" if mixer_return == 0 else "1v"
         readings = []
-        for level in TWO_TONE_LEVELS_DBM:
+        for level in levels:
             circuit.hold_steady(*codes)
             emf = source_emf(level)
             spice.command(f"alter vmixer_return dc = {mixer_return:g}")
             spice.command(f"alter @vsource[sin] = [ 0 {emf:.6g} {low:.8g} 0 ]")
             spice.command(f"alter @vtone2[sin] = [ 0 {emf:.6g} {high:.8g} 0 ]")
-            tran = only(circuit.analysis(f"tran {TWO_TONE_STEP:g} {stop:.6g} 0 {TWO_TONE_STEP:g}"), "tran")
+            tran = only(circuit.analysis(f"tran {step:g} {stop:.6g} 0 {step:g}"), "tran")
             time = np.real(need(tran, "time"))
             lines = measure.line_amplitudes(time, np.real(need(tran, "v(out)")), freqs,
                                             time[-1] - TWO_TONE_WINDOW, TWO_TONE_WINDOW)
@@ -574,14 +585,14 @@ def two_tone(spice, circuit, codes, out):
                 raise BenchError(f"the lower and upper IM3 lines differ by {apart:.2f} dB at {level:g} dBm, return {mixer_return:g} V")
             readings.append(lines)
 
-        (level_a, level_b), (first, second) = TWO_TONE_LEVELS_DBM, readings
+        (level_a, level_b), (first, second) = levels, readings
         for side, index in (("low", 2), ("high", 3)):
             slope = measure.im3_slope(level_a, first[index], level_b, second[index])
             figures[f"im3_slope_{side}_{tag}"] = slope
             if abs(slope - 3) > SLOPE_TOLERANCE:
                 raise BenchError(f"the {side} IM3 line rises {slope:.2f} dB/dB, not 3, with the load returned to {mixer_return:g} V")
         figures[f"iip3_{tag}_dbm"] = min(measure.intercepts(level_a, *first))
-    figures["iip3_dbm"] = min(figures["iip3_gnd_dbm"], figures["iip3_1v_dbm"])
+    figures["iip3_dbm"] = min(figures[key] for key in figures if key.startswith("iip3_"))
     return figures
 
 
@@ -602,9 +613,7 @@ def run(deck, codes=None, log=None):
     corner = corner_from_environment()
     print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
     control = rename_probes(control, corner)
-    by_hand_init()
-    spice = Ngspice(log=log)
-    spice.command("set num_threads=1")
+    spice = open_spice(log)
     spice.load(compose(title, body, corner))
     circuit = Circuit(spice, corner["vdd"])
     printed = []

@@ -128,3 +128,7 @@ class Ngspice:
             pairs = np.ctypeslib.as_array(vector.v_compdata, shape=(length * 2,)).copy()
             return pairs[0::2] + 1j * pairs[1::2]
         raise NgspiceError(f"vector {name} has no data")
+
+    def current_plot(self):
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        return self.lib.ngSpice_CurPlot().decode()

@@ -1,0 +1,74 @@
+// Behavioural model of the glass-ear LNA, the degenerated cascode of Shaeffer and Lee (A 1.5-V, 1.5-GHz CMOS Low Noise Amplifier), fitted per corner to the transistors.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module glass_ear_lna(rfin, out, vss);
+    inout rfin, out, vss;
+    electrical rfin, out, vss;
+    electrical s, d;
+
+    // INPUT
+    parameter real cg0 = 0 from [0:inf);          // F
+    parameter real ct = 1e-12 from (0:inf);       // F
+    parameter real ls = 1.6e-9 from [0:inf);      // H
+    parameter real rls = 2 from [0:inf);          // ohm
+
+    // INPUT DEVICE
+    parameter real gm = 30e-3 from [0:inf);       // S
+    parameter real c3r = 0;                       // 1/V^2
+    parameter real c3i = 0;                       // 1/V^2
+    parameter real f0 = 1.57542e9 from (0:inf);   // Hz
+    parameter real sid = 0 from [0:inf);          // A^2/Hz
+
+    // TANK
+    parameter real ld = 13e-9 from (0:inf);       // H
+    parameter real rld = 16 from [0:inf);         // ohm
+    parameter real rq = 1.5e3 from (0:inf);       // ohm
+    parameter real cd = 0.5e-12 from [0:inf);     // F
+
+    // FOLLOWER
+    parameter real af = 0.8;                      // V/V
+    parameter real ro = 60 from (0:inf);          // ohm
+    parameter real co = 0 from [0:inf);           // F
+    parameter real vout = 0.9;                    // V
+
+    branch (rfin, s) gs;
+    branch (s, vss) deg;
+    branch (d, s) channel;
+    branch (d, vss) coil, shunt;
+    branch (out, vss) load;
+
+    real vgs, q, envelope, id, kt4;
+
+    analog begin
+        kt4 = 4 * `P_K * $temperature;
+        vgs = V(gs);
+
+        // INPUT, Zin = s Ls + 1/(s Ct) + omega_T Ls with omega_T = gm/Ct
+        I(rfin, vss) <+ cg0 * ddt(V(rfin, vss));
+        I(gs) <+ ct * ddt(vgs);
+        V(deg) <+ rls * I(deg) + ls * ddt(I(deg));
+        V(deg) <+ white_noise(kt4 * rls, "rls");
+
+        // DRAIN CURRENT, Gm = gm vgs/V(rfin) = omega_T/(s Zin) with cg0 = 0
+        // Band-pass cubic gm (1 + c3 |z|^2) z of the envelope z = vgs + j q, where q is vgs
+        // a quarter period late at f0. Off f0 the quadrature scales with f/f0, which moves
+        // the IM3 lines of two tones 5 MHz apart by up to about 0.05 dB.
+        // Positive c3i advances the phase.
+        q = -ddt(vgs) / (`M_TWO_PI * f0);
+        envelope = vgs * vgs + q * q;
+        id = gm * (vgs + envelope * (c3r * vgs - c3i * q));
+        I(channel) <+ id;
+        I(channel) <+ white_noise(sid, "sid");
+
+        // TANK
+        V(coil) <+ rld * I(coil) + ld * ddt(I(coil));
+        V(coil) <+ white_noise(kt4 * rld, "rld");
+        I(shunt) <+ V(shunt) / rq + cd * ddt(V(shunt));
+        I(shunt) <+ white_noise(kt4 / rq, "rq");
+
+        // FOLLOWER
+        I(load) <+ (V(load) - vout - af * V(d, vss)) / ro + co * ddt(V(load));
+    end
+endmodule

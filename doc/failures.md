@@ -141,3 +141,23 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: `python -m glass_ear.bench benches/gain.sp --codes 7,3` stopped with a KeyError once `make extract` had written the drawn cells.
 - Cause: outside signoff the runner took the extracted cells but kept no netlist text for the cascode's probes to be looked up in.
 - Fix: the by-hand corner carries the text of the cells it includes, and a unit test runs that path.
+
+## Model intercept 2.2 dB high with the fitted c3 taken as it is
+- Seen: with the transistors' fitted c3 referred to vgs and put into the model's transconductance, the model's two-tone run read -9.0 dBm (load to 0 V) and -9.9 dBm (1 V), against -11.24 and -12.12 dBm from the fit (model bench at tt, bias code 7, cap code 3, extracted core).
+- Cause: the model's third-order current flows in Ls as well, so its series feedback cuts the distortion a second time. The fitted c3 is the closed-loop coefficient of the whole circuit, from the source EMF to OUT.
+- Fix: the bench runs the model's own compression at the fit's amplitudes and scales the coefficient inside the model once by the ratio that it reads. The model then reads -11.24 and -12.12 dBm in its two-tone run, and its own compression lies within 0.07 dB of the fit.
+
+## Compression points too slow with gear at reltol 1e-5
+- Seen: one amplitude of the transistor compression sweep took 290 to 500 s with gear at reltol 1e-5 and a 6.25 ps step, against 35 to 47 s with the trapezoidal rule at reltol 1e-4 and the same step (tt, extracted core, load to 0 V). Ten amplitudes at four corners would have taken most of the CI's two hours.
+- Cause: the tighter tolerance costs about eight times the solver's work on the extracted core's 700 devices. The step count and iterations were not traced further.
+- Fix: the sweep keeps the 6.25 ps step (a hundredth of a period) for every amplitude, starts each from the operating point and reads whole periods, at reltol 1e-4 with the trapezoidal rule. Two runs of one amplitude in one process agreed in every printed digit (gear, reltol 1e-5). Over the window the gain lay within 0.002 dB of the A^2 law, against 0.01 dB allowed. Gear at reltol 1e-5 read the gain 0.015 to 0.019 dB lower at all five amplitudes, with the law within 0.0006 dB, and its fit gave -11.44 dBm against -11.24 dBm with the trapezoidal rule (load to 0 V). The transistors' two-tone run reads -11.20 dBm there.
+
+## Sign-off's ngspice init not read by the benches' own ngspice
+- Seen: every command bench's ngspice log said "No compatibility mode selected!", by hand and under signoff alike.
+- Cause: libngspice reads .spiceinit from its working folder alone and ignores SPICE_USERINIT_DIR, so HSPICE-style binning (ngbehavior=hsa) was never set. Every device in the cells has nf = 1, so each bin was chosen on the finger width all the same.
+- Fix: the runner sends the init (one thread, ng_nomodcheck, ngbehavior=hsa) as commands before the circuit loads, and the log now says "Compatibility modes selected: hs a".
+
+## Wide compression sweep ending short of 1 dB
+- Seen: the transistor compression sweep up to -30 dBm stopped with "the gain drops only 0.05 dB over the sweep" (tt, extracted core).
+- Cause: its levels were set for the first circuit, which compressed 1.6 dB by -30 dBm. The 3 mA sink and the lower gain moved the 1 dB point far up.
+- Fix: the sweep now runs from -50 to -20 dBm.
