@@ -1,4 +1,4 @@
-// Behavioural model of the glass-ear LNA, the degenerated cascode of Shaeffer and Lee (A 1.5-V, 1.5-GHz CMOS Low Noise Amplifier), fitted per corner to the transistors.
+// Behavioural model of the glass-ear LNA after Shaeffer and Lee, fitted per corner to the transistors.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -16,9 +16,6 @@ module glass_ear_lna(rfin, out, vss);
 
     // INPUT DEVICE
     parameter real gm = 30e-3 from [0:inf);       // S
-    parameter real c3r = 0;                       // 1/V^2
-    parameter real c3i = 0;                       // 1/V^2
-    parameter real f0 = 1.57542e9 from (0:inf);   // Hz
     parameter real sid = 0 from [0:inf);          // A^2/Hz
 
     // TANK
@@ -32,6 +29,9 @@ module glass_ear_lna(rfin, out, vss);
     parameter real ro = 60 from (0:inf);          // ohm
     parameter real co = 0 from [0:inf);           // F
     parameter real vout = 0.9;                    // V
+    parameter real c3r = 0;                       // 1/V^2 of the drain's swing
+    parameter real c3i = 0;                       // 1/V^2 of the drain's swing
+    parameter real f0 = 1.57542e9 from (0:inf);   // Hz
 
     branch (rfin, s) gs;
     branch (s, vss) deg;
@@ -39,7 +39,7 @@ module glass_ear_lna(rfin, out, vss);
     branch (d, vss) coil, shunt;
     branch (out, vss) load;
 
-    real vgs, q, envelope, id, kt4;
+    real vgs, vd, q, envelope, kt4;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
@@ -52,14 +52,7 @@ module glass_ear_lna(rfin, out, vss);
         V(deg) <+ white_noise(kt4 * rls, "rls");
 
         // DRAIN CURRENT, Gm = gm vgs/V(rfin) = omega_T/(s Zin) with cg0 = 0
-        // Band-pass cubic gm (1 + c3 |z|^2) z of the envelope z = vgs + j q, where q is vgs
-        // a quarter period late at f0. Off f0 the quadrature scales with f/f0, which moves
-        // the IM3 lines of two tones 5 MHz apart by up to about 0.05 dB.
-        // Positive c3i advances the phase.
-        q = -ddt(vgs) / (`M_TWO_PI * f0);
-        envelope = vgs * vgs + q * q;
-        id = gm * (vgs + envelope * (c3r * vgs - c3i * q));
-        I(channel) <+ id;
+        I(channel) <+ gm * vgs;
         I(channel) <+ white_noise(sid, "sid");
 
         // TANK
@@ -69,6 +62,14 @@ module glass_ear_lna(rfin, out, vss);
         I(shunt) <+ white_noise(kt4 / rq, "rq");
 
         // FOLLOWER
-        I(load) <+ (V(load) - vout - af * V(d, vss)) / ro + co * ddt(V(load));
+        // Band-pass cubic vd (1 + c3 |z|^2) of the drain's envelope z = vd + j q, where q is vd
+        // a quarter period late at f0. It sits after the Ls loop, because a derivative of vgs
+        // fed back through Ls made the model jump to a large swing. Off f0 the quadrature
+        // scales with f/f0, which moves the IM3 lines of tones 5 MHz apart by about 0.05 dB.
+        // Positive c3i advances the phase.
+        vd = V(d, vss);
+        q = -ddt(vd) / (`M_TWO_PI * f0);
+        envelope = vd * vd + q * q;
+        I(load) <+ (V(load) - vout - af * (vd + envelope * (c3r * vd - c3i * q))) / ro + co * ddt(V(load));
     end
 endmodule

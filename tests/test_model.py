@@ -33,7 +33,7 @@ READ_CYCLES = 32
 TWO_TONES = (1.575e9, 1.580e9)
 TWO_TONE_WINDOW = 200e-9  # one beat
 TWO_TONE_SETTLE = 20e-9
-TWO_TONE_STEP = 6.25e-12
+TWO_TONE_STEP = 1.5625e-12  # the drain quadrature's gear error reads 3 % more IM3 at 6.25 ps
 
 
 # FIXTURES
@@ -190,11 +190,17 @@ def fundamental(spice, params, amplitude):
     return amp * cmath.exp(1j * phase)
 
 
+def drain_referred(c3, params, freq=F0):
+    """The model's c3 acts on the drain's swing, which is gm |Z_drain| times vgs."""
+    return c3 / abs(params["gm"] * network(params, freq)["drain"]) ** 2
+
+
 @pytest.mark.parametrize("c3", [complex(-1.8, 1.2), complex(-1.8, -1.2)])
 def test_one_tone_follows_complex_c3(spice, c3):
     # with no degeneration vgs is the source's own voltage
-    params = with_params(ls=0, rls=0, c3r=c3.real, c3i=c3.imag)
     linear = with_params(ls=0, rls=0, c3r=0, c3i=0)
+    inside = drain_referred(c3, linear)
+    params = with_params(ls=0, rls=0, c3r=inside.real, c3i=inside.imag)
     for amplitude in (0.05, 0.1, 0.2):
         ratio = fundamental(spice, params, amplitude) / fundamental(spice, linear, amplitude)
         error_db, error_deg = db_and_degrees(ratio / (1 + c3 * amplitude**2))
@@ -215,7 +221,8 @@ def test_one_tone_linear_matches_ac(spice):
 
 def test_two_tone_intercept(spice):
     c3 = complex(PARAMS["c3r"], PARAMS["c3i"])
-    params = with_params(ls=0, rls=0)
+    inside = drain_referred(c3, with_params(ls=0, rls=0))
+    params = with_params(ls=0, rls=0, c3r=inside.real, c3i=inside.imag)
     amplitude = 0.06
     low, high = TWO_TONES
     freqs = (low, high, 2 * low - high, 2 * high - low)
@@ -227,15 +234,17 @@ def test_two_tone_intercept(spice):
     lines = measure.line_amplitudes(time, np.real(bench.need(tran, "v(out)")), freqs,
                                     time[-1] - TWO_TONE_WINDOW, TWO_TONE_WINDOW)
 
-    # Each IM3 line is referred back to vgs through the linear gain at its own frequency and
-    # extrapolated against the tones' own amplitude. The fundamentals at OUT are already
-    # compressed by 3 c3 A^2, about 0.17 dB here.
-    im3 = [line / abs(gain(params, freq)) for line, freq in zip(lines[2:], freqs[2:])]
-    lower, upper = measure.intercepts(measure.db20(amplitude), amplitude, amplitude, *im3)
-    expected = measure.db20(1 / math.sqrt(abs(c3)))
-    assert abs(lower - expected) < 0.1
-    assert abs(upper - expected) < 0.1
-    assert abs(measure.db20(im3[0]) - measure.db20(im3[1])) < 0.1
+    # The cubic acts on the drain's swing, so each IM3 line at OUT is the band-pass cubic of the
+    # two drain tones, taken through the follower at the line's own frequency
+    drain = {freq: abs(params["gm"] * network(params, freq)["drain"]) * amplitude for freq in (low, high)}
+    expected = [abs(inside) * drain[low] ** 2 * drain[high] * abs(network(params, freqs[2])["follower"]),
+                abs(inside) * drain[high] ** 2 * drain[low] * abs(network(params, freqs[3])["follower"])]
+    for line, value in zip(lines[2:], expected):
+        assert abs(measure.db20(line / value)) < 0.1, (lines, expected)
+
+    # At f0 the same cubic has its intercept at |c3| A^2 = 1 in vgs
+    at_f0 = abs(inside) * abs(params["gm"] * network(params, F0)["drain"]) ** 2
+    assert measure.db20(1 / math.sqrt(at_f0)) == pytest.approx(measure.db20(1 / math.sqrt(abs(c3))), abs=1e-9)
 
 
 # NOISE

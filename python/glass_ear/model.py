@@ -35,9 +35,7 @@ NOISE_PROBE = 1e-22  # A^2/Hz
 MODEL_STEP = STEP / 4  # gear's own error at a hundredth of a period reaches the fit's 0.01 dB
 FIT_AGREEMENT_DB = 0.1  # the model's own compression against the transistors' fit
 
-# The quadrature's derivative sits inside Ls's feedback, and at -36 dBm a tone a model with the
-# fault's larger c3 jumped to a large, clean swing, so the model's tones stay 4 dB lower
-MODEL_TONES_DBM = (-44.0, -40.0)
+MODEL_TONES_DBM = bench.TWO_TONE_LEVELS_DBM
 
 
 # NETLIST VALUES
@@ -218,8 +216,8 @@ def transistor_figures(spice, circuit, values, netlist_text, out):
     parameters = {**inputs, **tank, **follower, "vout": dc["out"],
                   "riref": dc["iref"] / circuit.dc_value("iref")}
     out([f"parameter {key} = {value:.6g}" for key, value in parameters.items()])
-    vgs_per_emf = abs(vgs_per_gate * gate / need(ac, "v(src)")[-1])
-    return figures, parameters, vgs_per_emf
+    drain_per_emf = abs(need(ac, "v(xdut.drain)")[-1] / need(ac, "v(src)")[-1])
+    return figures, parameters, drain_per_emf
 
 
 def compression_point(spice, circuit, codes, mixer_return, emf, step=STEP):
@@ -290,7 +288,7 @@ def model_circuit(spice, title, body, corner, parameters, vdd):
     return bench.Circuit(spice, vdd)
 
 
-def model_figures(spice, title, body, corner, parameters, vgs_per_emf, codes, sweep, fits, transistor, out):
+def model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, sweep, fits, transistor, out):
     fixed = dict(parameters)
     fixed.update({"f0": F0, "c3r": 0.0, "c3i": 0.0})
 
@@ -320,12 +318,11 @@ def model_figures(spice, title, body, corner, parameters, vgs_per_emf, codes, sw
         "sid": density,
     }
 
-    # Each load return's c3 in its own model. The third-order current flows in Ls as well, so the
-    # model's series feedback cuts it as the transistors' does, and the coefficient inside the model
-    # is scaled once by the ratio that the model's own compression sweep reads.
+    # Each load return's c3 in its own model, referred from the source EMF to the drain's swing,
+    # with one correction by the ratio that the model's own compression sweep reads
     for mixer_return, cubic in fits.items():
         tag = "gnd" if mixer_return == 0 else "1v"
-        inside = cubic.c3 / vgs_per_emf ** 2
+        inside = cubic.c3 / drain_per_emf ** 2
         emfs = sorted(point.emf for point in fit.read_sweep(sweep, mixer_return))
         for attempt in range(2):
             values = {**fixed, "c3r": inside.real, "c3i": inside.imag}
@@ -382,13 +379,13 @@ def run(codes=None, log=None):
         out([f"bias_code = {codes[0]}", f"cap_code = {codes[1]}"])
     circuit.hold_codes(*codes)
 
-    transistor, parameters, vgs_per_emf = transistor_figures(spice, circuit, values, corner["netlist_text"], out)
+    transistor, parameters, drain_per_emf = transistor_figures(spice, circuit, values, corner["netlist_text"], out)
     sweep = compression_sweep(spice, circuit, codes, transistor["emf_gain"], out)
     fits = {mixer_return: fit.fit_cubic(fit.read_sweep(sweep, mixer_return)) for mixer_return in RETURNS_V}
     out([f"fit return_v={mixer_return:g} g0={cubic.g0.real:.8g},{cubic.g0.imag:.8g} "
          f"c3={cubic.c3.real:.8g},{cubic.c3.imag:.8g} law_error_db={cubic.law_error_db:.5f}"
          for mixer_return, cubic in fits.items()])
-    model = model_figures(spice, title, body, corner, parameters, vgs_per_emf, codes, sweep, fits, transistor, out)
+    model = model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, sweep, fits, transistor, out)
     figures = {**transistor, **model}
     out([f"{key} = {value:.6g}" for key, value in figures.items()])
     return figures

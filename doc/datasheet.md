@@ -1,15 +1,31 @@
 # glass-ear datasheet
 
-glass-ear amplifies the GPS L1 signal at 1.57542 GHz from an off-die 20 nH gate inductor into an on-chip mixer. It is an inductively degenerated cascode with a switched MIM bank from M1's gate to its source, a tuned load de-Q'd to a loaded Q near 4, and a body-tied source follower. Production trim sets the cascode current with BIAS_TRIM and the input match with CAP_TRIM at each part.
+glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 GHz in SKY130. It takes the antenna signal through an off-die 20 nH gate inductor and drives an on-chip mixer load of 300 fF in parallel with 2 kohm. The input stage is an inductively degenerated cascode with a switched MIM bank from M1's gate to its source, so the total gate-source capacitance sets the input Q and the bank carries the match trim. A tuned load de-Q'd to a loaded Q near 4 and a body-tied source follower with a 3 mA sink follow. Production trim sets the cascode current with BIAS_TRIM and the input match with CAP_TRIM at each part.
 
-The cascode, the cap bank and the bias cell are drawn, and every figure below comes from their extracted layout with the follower, the inductors and the tank as schematics. The behavioural model is not built yet. Each figure names the run that made it.
+## Block diagram
+
+```
+ board                                       | glass-ear (SPICE top "lna")
+ 50 ohm   20 pF    Lg 20 nH, Q 30            |                          VDD_RF
+ 290 K --||------/\/\/---+--- RFIN ----------+---+                        |
+                         |                   |   |                  Ld 13 nH || R_q, tank MIM
+                     Cpad 100 fF             | +-+--------+               |
+                                             | | cascode  |--- drain -----+--- follower --- OUT
+                                             | | M1, M2   |                  M3 body tied,   |
+                                             | +-+--------+                  M4 sink 3 mA 300 fF || 2 kohm
+                                             |   capbank (gate to source)
+                                             |   Ls 1.6 nH, Q 8 ---- VSS --- 0.2 nH bond
+ IREF 20 uA ---> bias: 4-bit DAC, PMOS mirror, sink reference, Vcas stack ---> replica MB/MBc ---> R_B ---> M1 gate
+ BIAS_TRIM[3:0], CAP_TRIM[3:0] ---> bias, capbank
+ VDD, VDD_RF through 1 nH bonds
+```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input pad, the die side of Lg |
-| OUT | output | to the mixer, DC coupled, near 1 V |
+| OUT | output | to the mixer, DC coupled, 0.6 to 1.0 V over the corners |
 | IREF | input | 20 uA reference current into the macro |
 | BIAS_TRIM0..3 | input | cascode current trim, binary, static CMOS levels, bit 0 the LSB |
 | CAP_TRIM0..3 | input | gate capacitance trim, binary, static CMOS levels, bit 0 the LSB |
@@ -24,40 +40,100 @@ The cascode, the cap bank and the bias cell are drawn, and every figure below co
 | VDD, VDD_RF | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | IREF | 20 uA nominal, 18 to 22 uA across the corners |
-| Load at OUT | 300 fF in parallel with 2 kohm |
+| Load at OUT | 300 fF in parallel with 2 kohm, returned to 0 V or to 1 V |
 
-## Trim
+## Results
 
-The cascode current is read from VDD_RF at each of the 16 bias codes in one transient after power-up, and the code nearest 2.5 mA is kept. With that code set, S11 is read from 1.565 to 1.585 GHz at each of the 16 cap codes, and the code with the lowest worst in-band S11 is kept (the lower code on a tie). A bias code steps the current by 3.75 % of nominal, which is at most 4.4 % of the current from code 2 up, and a cap code steps Ct by 10.8 to 11.4 fF for each unit at tt (the capbank configuration's unit_step row in the CI run of commit b43fe18).
+Every figure is taken after the trim. The table gives the least and greatest value over the four corners of the specification (tt; ss at 85 C and at -40 C with 1.62 V and passives high; ff at -40 C with 1.98 V and passives low) and the typical one. The figures come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit CIHASH. In the column View, "extracted" means that the cascode, the bank and the bias cell are their Magic extraction with capacitance only, while the follower, the inductors, R_q, the tank MIM and the decoupling are schematics. "Model" means the Verilog-A model fitted at that corner.
 
-## Performance
-
-The figures come from the CI run (`.ci/run` on a clean clone, `signoff run signoff/lna.toml`) of commit b43fe18 on 2026-12-24, after the trim. The cascode, the bank and the bias cell are their Magic extraction with capacitance only, and the follower, the inductors and the tank are schematics. Mismatch rows give the spread or the worst of 20 fixed-seed samples at tt.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row | Limit | Min | Typ (tt) | Max | View |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.48 | 1.87 | 1.16 | 1.12 |
-| Gain, RFIN to mixer load (dB) | at least 14 | 17.44 | 16.14 | 17.45 | 17.29 |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -21.8 | -20.9 | -26.7 | -26.6 |
-| Rollett K, 0.1 to 10 GHz | at least 1 | 2.20 | 2.35 | 2.12 | 2.03 |
-| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.66 | 0.66 | 0.65 | 0.70 |
-| Cascode current (mA) | 2.35 to 2.65 | 2.496 | 2.472 | 2.523 | 2.468 |
-| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.457 to 2.541 | | | |
-| Tone gain after power-up (dB) | at least 14 | 17.36 | 16.04 | 17.35 | 17.25 |
-| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 17.09 | | | |
-| Power (mW) | at most 12, tt | 11.17 | | | |
-| Two-tone IIP3, worse load return (dBm) | at least -14, tt (project row) | -12.13 | | | |
-| Bank span against mid-code Ct (%) | at least 40 (project row) | 56.9 | 62.9 | 62.9 | 50.2 |
-| Trim codes, bias / cap | inside 0 to 15 | 7 / 3 | 10 / 2 | 12 / 2 | 4 / 5 |
-| IIP3 of the model (dBm) | at least -14, tt | not built (model) | | | |
-| Model gain error (dB) | at most 1 | not built (model) | | | |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.12 | 1.48 | 1.87 | extracted |
+| Gain, RFIN to mixer load (dB) | at least 14 | 16.14 | 17.44 | 17.45 | extracted |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -26.7 | -21.8 | -20.9 | extracted |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.03 | 2.20 | 2.35 | extracted |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.65 | 0.66 | 0.70 | extracted |
+| Cascode current (mA) | 2.35 to 2.65 | 2.468 | 2.496 | 2.523 | extracted |
+| Cascode current, 20 mismatch samples at tt (mA) | 2.35 to 2.65 | 2.457 | | 2.541 | extracted |
+| Tone gain after power-up (dB) | at least 14 | 16.04 | 17.36 | 17.35 | extracted |
+| Tone gain, 20 mismatch samples at tt, worst (dB) | at least 14 | 17.09 | | | extracted |
+| Power (mW) | at most 12, tt | | 11.17 | | extracted |
+| IIP3 of the model, worse load return (dBm) | at least -14, tt | | -12.08 | | model |
+| Model gain against the transistors at 1.575 GHz (dB) | at most 1 | 0.05 | 0.10 | 0.37 | model, extracted |
+| Two-tone IIP3 of the transistors, worse load return (dBm) | at least -14, tt (project row) | | -12.13 | | extracted |
+| Model IIP3 less the transistors' (dB) | within 1.5, tt (project goal) | | 0.05 | | model, extracted |
+| Bank span against mid-code Ct (%) | at least 40 (project row) | 50.2 | 56.9 | 62.9 | extracted |
 
-The two-tone intercept is the transistor circuit's, from two tones at 1.575 and 1.580 GHz at -40 and -36 dBm each: -11.20 dBm with the mixer load returned to 0 V and -12.13 dBm returned to 1 V. IIP3 of the model and the model's gain error wait for the model and stand in `signoff/pending`. The compression sweep of the first circuit is not repeated here, and it will be run again for the model's fit.
+The trim picks bias code 7 and cap code 3 at tt, 10 and 2 at ss_hot, 12 and 2 at ss_cold, and 4 and 5 at ff_cold. The 20 mismatch samples at tt picked bias codes 4 to 9.
+
+### Linearity
+
+The follower sets most of the distortion, because its load current is mostly capacitive and its sink clips near 0.7 V peak at OUT. The intercept is therefore given for both returns of the mixer load. With the load returned to 1 V no DC flows in it, so M3 carries only the sink's current, and that case is the worse one.
+
+| Figure at tt | Load to 0 V | Load to 1 V | View |
+|---|---|---|---|
+| Two-tone IIP3, transistors (dBm) | -11.20 | -12.13 | extracted |
+| IIP3 of the fitted c3 (dBm) | -11.24 | -12.13 | extracted, fit |
+| Two-tone IIP3 of the model (dBm) | -11.20 | -12.08 | model |
+| Input 1 dB compression point (dBm) | P1DB_GND | P1DB_1V | extracted |
+
+The transistor two-tone drives 1.575 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port and reads IM3 from one DFT over a 200 ns beat. Its IM3 lines rise 3.00 to 3.11 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at each corner, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.003 dB. The 1 dB compression point comes from the wide compression sweep run by `make plots` at tt (trapezoidal rule, 10 ps step), which is not part of CI.
 
 ## Curves
 
-The curves are at tt with bias code 7 and cap code 3, which is what the trim picks at tt. They were drawn by `make plots` (`python/glass_ear/plots.py`) on the extracted core.
+The curves were drawn by `make plots` (`python/glass_ear/plots.py`) from runs of the trimmed, extracted core at each corner, outside CI, on the tree of commit PLOTHASH.
 
-![S11 and gain at tt](plots/match_gain_tt.png)
+![NF and gain against frequency at each corner](plots/nf_gain.png)
 
-![Rollett K and |Delta| at tt](plots/stability_tt.png)
+![S11 at each corner's trim codes](plots/s11.png)
+
+![Rollett K and abs(Delta) from 0.1 to 10 GHz](plots/stability.png)
+
+![Compression and two-tone lines at tt, with the fitted model](plots/linearity.png)
+
+![Trim readings and picks at each corner](plots/trim_codes.png)
+
+## Trim
+
+The trim is done once per part at test, with the part powered and the 20 uA reference applied.
+
+1. Read the VDD_RF current at each of the 16 bias codes, each held until the current has settled (the gate settles through R_B in about 0.4 us), and keep the code nearest 2.5 mA.
+2. With that bias code set, read S11 from 1.565 to 1.585 GHz at each of the 16 cap codes, and keep the code whose worst in-band S11 is lowest, the lower code on a tie.
+3. Write both codes into the chip's trim register, which holds BIAS_TRIM and CAP_TRIM static.
+
+A reading that is missing, failed, repeated, drifting or unreadable stops the procedure, and a pick at either end of a range is reported. A bias code steps the current by 3.75 % of nominal, at most 4.4 % of the current from code 2 up. A cap code steps Ct by 8.8 to 13.9 fF for each unit of its weight over the corners. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
+
+## Layout
+
+The cascode, the cap bank and the bias cell are drawn in one Magic script, `layout/core.tcl`. Ls, Ld, R_q, the tank MIM, the decoupling and the follower stay outside the drawn core. Each drawn cell passes DRC and LVS in its own configuration (CI run of commit CIHASH).
+
+| Cell | Area (um2, LVS check) | Matching |
+|---|---|---|
+| cascode | 663 | M1 and the replica in one finger row, the replica at the centre, dummies at both ends, M2 and MBc directly above |
+| capbank | 2899 | 15 equal MIM units inside a ring of dummies, each switch beside its unit |
+| bias | 8646 | the DAC's unit devices in one common-centroid array with dummies |
+
+![The drawn core: cascode, cap bank and bias cell](plots/core_layout.png)
+
+## Simulating the macro
+
+The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the drawn cells as extracted, `make extract` writes `build/extracted/`. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads.
+
+The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3:
+
+| Parameter | Value at tt | Meaning |
+|---|---|---|
+| lna_gm | 29.6 mS | M1's transconductance, summed over its fingers |
+| lna_ct | 257 fF | gate to source, fitted with gm and Ls to the chip's input admittance |
+| lna_cg0 | 197 fF | gate to ground besides Ct |
+| lna_ls, lna_rls | 1.6 nH, 1.98 ohm | degeneration, Q 8 |
+| lna_ld, lna_rld | 13 nH, 16.1 ohm | tank inductor, Q 8 |
+| lna_rq, lna_cd | 582 ohm, 911 fF | tank shunt, with the cascode's lost share of M1's current folded in |
+| lna_af, lna_ro, lna_co | 0.893, 43.5 ohm, 289 fF | follower gain and output impedance |
+| lna_vout | 0.81 V | OUT at DC, load returned to 0 V |
+| lna_c3r, lna_c3i | set by the bench | third-order term of gm, scaled so that the model's own compression gives the fitted c3 |
+| lna_sid | 1.67e-21 A2/Hz | drain noise density, fitted so that the model's NF at f0 is the transistors' |
+| lna_f0 | 1.57542 GHz | reference of the quadrature in the third-order term |
+| lna_riref | 31.8 kohm | DC load of IREF |
+
+The model covers the band around f0. Its third-order term is a band-pass cubic of the envelope, so it gives no harmonics, and it is valid only where the transistors follow the A^2 law. Above about -36 dBm a tone it can leave that region, since the quadrature's derivative lies inside Ls's feedback.
