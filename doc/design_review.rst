@@ -82,12 +82,12 @@ Second review
      - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
      - could pass a missed row
      - The model's fit takes a complex third-order coefficient from both amplitude and phase of the fundamental, and IIP3 from its magnitude. The two-tone cross-check gets a tolerance.
-     - The compression sweep records the phase of OUT against the source at every point. A trial fit to the sweep at tt shows the case: with the load returned to ground, two runs read -14.3 and -18.4 dBm from the gain droop alone and -21.3 and -22.3 dBm from the complex coefficient. The spread comes from the scatter of the low-level points, which the droop alone feels most. The fit comes with the model (``model`` in the pending list).
+     - Built. The model bench fits complex c3 from amplitude and phase at every corner, and the model's intercept lies within 1.5 dB of the ``two_tone`` row as a goal: -12.12 against -11.98 dBm at tt (CI run of f70a8f0).
    * - C3
      - A mixer biased near 1 V draws no DC from OUT, so a sink of 0.7 mA leaves the follower at 0.7 mA and its intercept near 1.6 V.
      - could miss iip3
      - M4 sinks 1.2 mA by itself (1.27 mA at tt), whether or not the mixer load draws DC.
-     - The ``power`` row counts the larger sink (CI). The compression sweep runs with the 2 kohm returned to ground and to 1 V (``make compression``). At tt the 1 V return still costs 2.9 dB of P1dB (-34.4 against -31.5 dBm), and a trial fit puts IIP3 near -24 dBm, so the row is open with the model (``lna:spec:iip3`` in the pending list).
+     - The sink is now 3 mA from a fixed mirror of IREF (R10, R14). The ``power`` row counts it, and the model bench and the ``two_tone`` bench run both load returns. At tt the 1 V return is the worse one: -12.12 dBm from the model and -11.98 dBm from the transistors' two tones (CI run of f70a8f0).
 
 Review of the second plan
 -------------------------
@@ -107,17 +107,17 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
      - The repair of the intercept was measured without M3's well junction. The first circuit's stand-in was the p-well to n+ diode, 3.5 times the capacitance of the real p-well to deep n-well junction, and a well of 85 um2 still puts 40 to 60 fF of nonlinear capacitance at OUT.
      - costs the IIP3 margin
      - The follower carries the kit's p-well to deep n-well junction at 85 um2 and 44 um, the sink is 3 mA from a fixed mirror of IREF, and the gain from the pin is 17.5 dB at tt. The next lever, a narrower M1, made IM3 worse and was dropped. The flipped follower was not taken (see the failure notes).
-     - ``two_tone`` row at tt, both load returns: -12.1 dBm with the load returned to 1 V and -11.2 dBm returned to 0 V (CI). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
+     - ``two_tone`` row at tt, both load returns: -11.98 dBm with the load returned to 1 V and -11.13 dBm returned to 0 V (CI run of f70a8f0). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
    * - R11
      - A compression fit that runs to 1 dB of droop reaches into the follower's clipping and reads the clip, not the third-order term.
      - blocks iip3 and model_gain
      - The fit window is bounded by OUT's swing, about 0.17 to 0.3 V peak, with a complex coefficient and the A^2 law checked.
-     - Comes with the model (``model`` and ``lna:spec:iip3`` in the pending list).
+     - Built. The model bench fits five points at 0.17 to 0.3 V peak at OUT for each load return at every corner, and the gain lay within 0.006 dB of the A^2 law (CI run of f70a8f0). ``iip3`` row: -12.12 dBm at tt. The fit has unit tests with a known complex cubic, a clipped curve, both orders of the points and a missing or garbled sweep (``tests/test_fit.py``). The points run on the trapezoidal rule, not gear (M2 below).
    * - R12
      - At -50 dBm a tone, IM3 at OUT sits near the solver's error, so the two IM3 lines disagree and the intercept moves with the level.
      - blocks two_tone
      - The two_tone bench runs at -40 and -36 dBm a tone, fails unless IM3 rises 3 +- 0.5 dB for each dB of input and the lower and upper lines agree within 1 dB, and reads the intercept from the lower level.
-     - ``two_tone`` row and its checks (CI); slopes of 3.00 to 3.11 dB/dB at tt. The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
+     - ``two_tone`` row and its checks (CI run of f70a8f0): -11.98 dBm at the worse return, slopes of 3.03 to 3.12 dB/dB at tt. The model's intercept lies 0.14 dB below it (goal, within 1.5 dB). The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
    * - R13
      - Ct includes M1's Cgs, which lives in the cascode cell, so the bank's span judged on the bank alone reads about 96 %, and a bank of +-12.5 % would pass.
      - blocks bank_span once drawn
@@ -128,3 +128,28 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
      - costs IIP3 and bias margin
      - The sink's reference is a fixed 16-unit mirror of IREF. The DAC is 62 + 3 code units over 80, so one step is 3.75 % of nominal and at most 4.4 % of the current at codes 2 to 13. The budget carries 0.2 mA for the bias.
      - ``bias`` and ``bias_mismatch`` rows at every corner (CI). ``dac_step`` row in ``signoff/bias.toml``: 4.38 % at most over codes 2 to 13 against 5 % (CI). The crossing runs' picks are in the README.
+
+Changes from the model's runs
+-----------------------------
+
+Two changes to the plan's Model section came from the model bench's own runs. They have not been through a review of their own, and they are listed here with the runs that led to them (``signoff sim signoff/lna.toml model --corner CORNER`` and the model's unit tests).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan puts the third-order term on the transconductance. Its current then flows in Ls, whose feedback cuts it a second time (the model read -9.9 against -12.1 dBm at tt), and its quadrature, the derivative of vgs, feeds back on itself through Ls. Scaled to match, the model left the A^2 law by 3.9 dB at ss_cold and jumped to a large swing with the planted tank fault.
+     - blocks iip3
+     - The band-pass cubic acts on the drain's swing in the follower, outside the Ls loop, with c3 referred from the source EMF to the drain through the transistors' drain swing. The bench checks the model's own compression against the fit within 0.1 dB.
+     - ``iip3`` and ``model_gain`` rows; the goal on the model's intercept against the ``two_tone`` row; ``tests/test_model.py`` (one tone with complex c3 and its conjugate, two tones against the band-pass cubic).
+   * - M2
+     - Gear at reltol 1e-5 took 290 to 500 s an amplitude on the extracted core, about eight times the trapezoidal rule at reltol 1e-4, so ten amplitudes at four corners would take most of the CI's two hours.
+     - costs the CI's time
+     - The compression sweep keeps one 6.25 ps step for every amplitude, starts from the operating point and reads whole periods, with the trapezoidal rule at reltol 1e-4. The fit's A^2 law check (0.01 dB) stays.
+     - The fit's law check at every corner (CI). At tt, load to 0 V, gear at reltol 1e-5 read every point 0.015 to 0.019 dB lower, the same droop within 0.004 dB, and IIP3 0.2 dB lower (see the failure notes).

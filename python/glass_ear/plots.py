@@ -212,7 +212,7 @@ def linearity(data, path):
         left.plot(level, [20 * np.log10(abs(point.gain / g0)) for point in points], "o", color=color(index),
                   markerfacecolor="none", label=f"fit points, {tag}")
         fitted = 20 * np.log10(np.abs(1 + c3 * emf**2))
-        shown = power <= -20
+        shown = power <= -18
         left.plot(power[shown], fitted[shown], "-", color=color(index), label=f"fitted cubic, {tag}")
 
         # Per tone, the band-pass cubic gives IM3 of |G0 c3| A^3 at OUT against |G0| A
@@ -227,11 +227,12 @@ def linearity(data, path):
             right.plot([row[0] for row in rows], [20 * np.log10(row[2]) for row in rows], marker, color=color(index))
     window = [fit.emf_dbm(point.emf) for points in data["points"].values() for point in points]
     left.axvspan(min(window), max(window), color="0.9", zorder=0, label="fit window")
-    left.set_xlim(-50, -25)
-    left.set_ylim(-2, 0.3)
+    left.set_xlim(-50, -18)
+    left.set_ylim(-2.5, 0.3)
     left.set_xlabel("port power (dBm)")
     left.set_ylabel("gain against small signal (dB)")
-    left.legend(fontsize=6)
+    left.axhline(-1, color="gray", linestyle="--", linewidth=0.8)
+    left.legend(fontsize=6, loc="lower left")
     left.set_title("Compression, tt", fontsize=10)
     right.set_xlim(-50, -5)
     right.set_ylim(-120, 20)

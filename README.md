@@ -1,6 +1,6 @@
 # glass-ear
 
-glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at transistor level, for a radio chip's receive path. It takes the antenna signal through an off-die gate inductor at 1.57542 GHz and drives an on-chip mixer load of 300 fF in parallel with 2 kohm. The input stage is an inductively degenerated cascode whose total gate-source capacitance Ct, the device's own Cgs plus a switched MIM bank from gate to source, sets the input Q. M1 is sized by the fixed-power noise optimum of Shaeffer and Lee with induced gate noise, and the bank carries the trim that puts the match back on frequency. Both trim codes are pins, and a tested Python procedure picks them from the cascode supply current and S11. The cascode, the bank and the bias cell are drawn in one Magic script, and every row is judged with them extracted.
+glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at transistor level, for a radio chip's receive path. It takes the antenna signal through an off-die gate inductor at 1.57542 GHz and drives an on-chip mixer load of 300 fF in parallel with 2 kohm. The input stage is an inductively degenerated cascode whose total gate-source capacitance Ct, the device's own Cgs plus a switched MIM bank from gate to source, sets the input Q. M1 is sized by the fixed-power noise optimum of Shaeffer and Lee with induced gate noise, and the bank carries the trim that puts the match back on frequency. Both trim codes are pins, and a tested Python procedure picks them from the cascode supply current and S11. The cascode, the bank and the bias cell are drawn in one Magic script, and every row is judged with them extracted. A Verilog-A model, fitted at each corner to the extracted core, carries a complex third-order term from a transistor compression sweep and gives the intercept row.
 
 ```
  board                                       | glass-ear (SPICE top "lna")
@@ -20,31 +20,42 @@ glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at tran
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit b43fe18, on 2026-12-24. Later commits changed only documents. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit f70a8f0, on 2026-12-24. Later commits changed only documents and the plot script. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt. Model rows come from the Verilog-A model fitted at that corner to the extracted core.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.48 | 1.87 | 1.16 | 1.12 |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.48 | 1.86 | 1.16 | 1.12 |
 | Gain, RFIN to mixer load (dB) | at least 14 | 17.44 | 16.14 | 17.45 | 17.29 |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -21.8 | -20.9 | -26.7 | -26.6 |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -21.8 | -21.2 | -27.3 | -26.1 |
 | Rollett K, 0.1 to 10 GHz | at least 1 | 2.20 | 2.35 | 2.12 | 2.03 |
 | abs(Delta), 0.1 to 10 GHz | at most 1 | 0.66 | 0.66 | 0.65 | 0.70 |
-| Cascode current (mA) | 2.35 to 2.65 | 2.496 | 2.472 | 2.523 | 2.468 |
-| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.457 to 2.541 | | | |
-| Tone gain after power-up (dB) | at least 14 | 17.36 | 16.04 | 17.35 | 17.25 |
-| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 17.09 | | | |
+| Cascode current (mA) | 2.35 to 2.65 | 2.496 | 2.474 | 2.526 | 2.464 |
+| Cascode current, 20 mismatch samples (mA) | 2.35 to 2.65 | 2.457 to 2.539 | | | |
+| Tone gain after power-up (dB) | at least 14 | 17.36 | 16.04 | 17.35 | 17.24 |
+| Tone gain, 20 mismatch samples, worst (dB) | at least 14 | 17.28 | | | |
 | Power (mW) | at most 12, tt | 11.17 | | | |
-| Two-tone IIP3, worse load return (dBm) | at least -14, tt (project row) | -12.13 | | | |
+| IIP3 of the model, worse load return (dBm) | at least -14, tt | -12.12 | | | |
+| Model gain against the transistors (dB) | at most 1 | 0.10 | 0.09 | 0.09 | 0.10 |
+| Two-tone IIP3 of the transistors, worse load return (dBm) | at least -14, tt (project row) | -11.98 | | | |
+| Model IIP3 less the transistors' (dB) | -1.5 to 1.5, tt (project goal) | -0.14 | | | |
 | Bank span against mid-code Ct (%) | at least 40 (project row) | 56.9 | 62.9 | 62.9 | 50.2 |
 | Trim codes, bias / cap | inside 0 to 15 | 7 / 3 | 10 / 2 | 12 / 2 | 4 / 5 |
-| IIP3 of the model (dBm) | at least -14, tt | not built (model) | | | |
-| Model gain error (dB) | at most 1 | not built (model) | | | |
 
-The 20 mismatch samples at tt picked bias codes 4 to 9. The saturation margins that the bias bench prints are at least 156 mV for M1 and 139 mV for MB (ff_cold). IIP3 and the model's gain wait for the model and stand in `signoff/pending`.
+The 20 mismatch samples at tt picked bias codes 5 to 10. The saturation margins that the bias bench prints are at least 150 mV for M1 and 135 mV for MB (ff_cold). Every configuration ends in SIGNOFF PASS or, for `signoff/lna.toml`, in SIGNOFF OPEN with only the listed miss `lna:faults:bias_bit_weight` in `signoff/pending`.
 
-### Linearity
+### Linearity and the model
 
-The two_tone bench trims the part and then drives two tones at 1.575 and 1.580 GHz, -40 and -36 dBm each, through the board's 50 ohm source, with the mixer load returned to 0 V and to 1 V. It reads the four lines at OUT from one DFT over a 200 ns beat. In the CI run the IM3 lines rose 3.00 to 3.11 dB for each dB of input, and the intercept read -11.20 dBm with the load returned to 0 V and -12.13 dBm returned to 1 V. The row's -14 dBm is met. The plan's budget of -11 dBm at the worse return is not, and `doc/failures.md` records the levers tried.
+The two_tone bench trims the part and then drives two tones at 1.575 and 1.580 GHz, -40 and -36 dBm each, through the board's 50 ohm source, with the mixer load returned to 0 V and to 1 V. It reads the four lines at OUT from one DFT over a 200 ns beat. In the CI run the IM3 lines rose 3.03 to 3.12 dB for each dB of input, and the intercept read -11.13 dBm with the load returned to 0 V and -11.98 dBm returned to 1 V. The row's -14 dBm is met. The plan's budget of -11 dBm at the worse return is not, and `doc/failures.md` records the levers tried.
+
+The model bench (`python -m glass_ear.model`, bench `model`) trims the part at each corner and takes the model's parameters from the transistors at the trimmed operating point: M1's gm summed over its fingers, Ct and the gate's load from the chip's input admittance, the tank from the drain's swing, and the follower's gain and output impedance from OUT at two load capacitances. It then runs the transistor compression sweep with both load returns, five amplitudes a return that put 0.17 to 0.3 V peak at OUT, each from the operating point on one 6.25 ps step with a DFT over 32 whole periods, and fits G(A) = G0 (1 + c3 A^2) with complex c3. The gain lay within 0.006 dB of that law at every corner, against 0.01 dB allowed. The model carries c3 as a band-pass cubic of the drain's swing, and its own two-tone run gives the iip3 row. Its drain noise density is fitted so that its NF at f0 equals the transistors'.
+
+| Model bench, CI run of f70a8f0 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| IIP3 of the fitted c3, load to 0 V / 1 V (dBm) | -11.24 / -12.13 | -12.46 / -13.69 | -13.16 / -14.45 | -10.06 / -10.57 |
+| IIP3 of the model's two-tone run, load to 0 V / 1 V (dBm) | -11.23 / -12.12 | -12.43 / -13.67 | -13.14 / -14.44 | -10.06 / -10.57 |
+| Gain RFIN to OUT, transistors / model (dB) | 17.44 / 17.53 | 16.14 / 16.23 | 17.45 / 17.54 | 17.29 / 17.38 |
+
+The specification sets IIP3 at typical only. At ss_cold with the 1 V return the model reads -14.4 dBm, below the typical row's -14 dBm, and this is reported here and not judged.
 
 ### Drawn cells
 
@@ -57,11 +68,13 @@ The two_tone bench trims the part and then drives two tones at 1.575 and 1.580 G
 
 ### CI
 
-| Stage | Time in the CI run of commit b43fe18 (total 1342 s) |
+| Stage | Time in the CI run of commit f70a8f0 (total 2401 s) |
 |---|---|
-| install | 1 s |
-| build (`make all`: netlists, layout, sizing) | 30 s |
-| check (`make check`: tests, four configurations, pending list) | 1311 s, of which 1244 s is the spec check of `signoff/lna.toml` |
+| install | 2 s |
+| build (`make all`: netlists, layout, sizing, model) | 36 s |
+| check (`make check`: tests, four configurations, pending list) | 2363 s, of which 1929 s is the spec check of `signoff/lna.toml` |
+
+The model bench makes the lna configuration's spec check the longest stage. CI runs past its 30-minute aim and well inside the two-hour cap.
 
 ## Drawn core
 
@@ -75,7 +88,14 @@ The cascode, the cap bank and the bias cell are drawn by one Magic script, `layo
 | capbank | 47.0 x 61.8 | 15 equal MIM units in a 6 x 6 grid inside a ring of 20 dummies and one spare, each switch under its unit, equal gate and source routes | effective step at each bit over its weight, 7.5 to 14 fF | 8.80 to 13.88 fF |
 | bias | 131 x 66 | the DAC's 203 units of 1 x 4 um and 72 dummies in 11 rows, each branch point-symmetric about the centre; the PMOS mirror interleaved in two rows; the bypass MIMs over the devices | largest relative DAC step over codes 2 to 13, at most 5 %; least step at least 1 % | 4.38 % at most, 2.95 % at least |
 
-Each cell has its own configuration of kind analog (`signoff/cascode.toml`, `capbank.toml`, `bias.toml`) with the four corners of the specification, DRC in the kit's KLayout deck and in Magic, LVS and extraction. `signoff/lna.toml` gives each drawn cell its layout, so every trimmed bench simulates the three cells as Magic extracts them, with capacitance only. Each bench prints the view of each cell and fails when a drawn cell comes as its schematic. Two faults are planted in copies: a bank switch's gate cut onto the wrong bit line (`tests/faults/capbank_switch_gate.patch`, which LVS must catch) and the bias cell's bit-3 input wired to BIAS_TRIM2 at the top level (`tests/faults/bias_bit_weight.patch`, which the bias row must catch).
+Each cell has its own configuration of kind analog (`signoff/cascode.toml`, `capbank.toml`, `bias.toml`) with the four corners of the specification, DRC in the kit's KLayout deck and in Magic, LVS and extraction. `signoff/lna.toml` gives each drawn cell its layout, so every trimmed bench simulates the three cells as Magic extracts them, with capacitance only. Each bench prints the view of each cell and fails when a drawn cell comes as its schematic. Four faults are planted in copies, each a patch under `tests/faults/`:
+
+| Fault | Slip | Must fail | Result |
+|---|---|---|---|
+| `capbank_switch_gate` | a bank switch's gate on the wrong bit line, drawn | LVS of `signoff/capbank.toml` | caught |
+| `bias_mirror_ratio` | the replica's PMOS mirror drawn and netlisted with 24 units, not 48 | the bias row | caught |
+| `tank_resistor_length` | R_q at the first circuit's 7 um | the iip3 row, through the model | caught |
+| `bias_bit_weight` | the bias cell's bit-3 input on BIAS_TRIM2 | the bias row | not caught, a listed miss: the trim stops on repeated readings, so the bench errors instead of failing the row |
 
 ## Trim and crossings
 
@@ -95,13 +115,13 @@ Every block works at every crossing, and every figure there meets its row's limi
 ## Use
 
 ```
-make          # netlists of the leaf cells, the drawn core's GDS and the sizing report
+make          # netlists of the leaf cells, the drawn core's GDS, the sizing report and the compiled model
 make check    # unit tests, signoff run on every configuration in signoff/, and the pending list
 ```
 
-The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem, Magic and the SKY130 kit under `PDK_ROOT`.
+The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem, Magic, OpenVAF and the SKY130 kit under `PDK_ROOT`.
 
-While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other bench names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `make crossings` runs the crossing conditions, `make compression` the transistor compression sweep at typical after trim, and `make plots` redraws the datasheet's curves and the plot of the drawn core in `doc/plots/` (it needs matplotlib and KLayout's Python module).
+While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other bench names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `make crossings` runs the crossing conditions. `make plots` redraws the datasheet's curves and the plot of the drawn core in `doc/plots/`. It trims and simulates the extracted core at each corner (`benches/curves.toml`), runs the model and two-tone benches and a wide transistor compression sweep at tt, and needs matplotlib and KLayout's Python module. Neither target is part of CI.
 
 ## Layout of the repository
 
@@ -110,8 +130,9 @@ While designing, one bench runs at one corner with `signoff sim signoff/lna.toml
 | `xschem/` | leaf cells `cascode`, `capbank`, `bias`, `follower`, with their symbols |
 | `spice/` | top level `lna` and the lumped inductor model |
 | `layout/` | `core.tcl`, the Magic script that draws cascode, capbank and bias |
-| `benches/` | the board file, one deck a row, the cells' own decks, the compression sweep and the crossing conditions |
-| `python/glass_ear/` | sizing script, trim procedure, measurements, bench runner and its ngspice driver, plots |
+| `model/` | the Verilog-A model `lna.va` and its drop-in subcircuit `lna.spice` |
+| `benches/` | the board file, one deck a row, the model's deck, the cells' own decks, the wide compression sweep, and the crossing and curve conditions |
+| `python/glass_ear/` | sizing (equations, runs, report), trim procedure, measurements, the c3 fit, bench runner and its ngspice driver, model bench, curves and plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes and plots |

@@ -44,27 +44,27 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
 
 ## Results
 
-Every figure is taken after the trim. The table gives the least and greatest value over the four corners of the specification (tt; ss at 85 C and at -40 C with 1.62 V and passives high; ff at -40 C with 1.98 V and passives low) and the typical one. The figures come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit CIHASH. In the column View, "extracted" means that the cascode, the bank and the bias cell are their Magic extraction with capacitance only, while the follower, the inductors, R_q, the tank MIM and the decoupling are schematics. "Model" means the Verilog-A model fitted at that corner.
+Every figure is taken after the trim. The table gives the least and greatest value over the four corners of the specification (tt; ss at 85 C and at -40 C with 1.62 V and passives high; ff at -40 C with 1.98 V and passives low) and the typical one. The figures come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit f70a8f0. In the column View, "extracted" means that the cascode, the bank and the bias cell are their Magic extraction with capacitance only, while the follower, the inductors, R_q, the tank MIM and the decoupling are schematics. "Model" means the Verilog-A model fitted at that corner.
 
 | Row | Limit | Min | Typ (tt) | Max | View |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.12 | 1.48 | 1.87 | extracted |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.12 | 1.48 | 1.86 | extracted |
 | Gain, RFIN to mixer load (dB) | at least 14 | 16.14 | 17.44 | 17.45 | extracted |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -26.7 | -21.8 | -20.9 | extracted |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -27.3 | -21.8 | -21.2 | extracted |
 | Rollett K, 0.1 to 10 GHz | above 1 | 2.03 | 2.20 | 2.35 | extracted |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.65 | 0.66 | 0.70 | extracted |
-| Cascode current (mA) | 2.35 to 2.65 | 2.468 | 2.496 | 2.523 | extracted |
-| Cascode current, 20 mismatch samples at tt (mA) | 2.35 to 2.65 | 2.457 | | 2.541 | extracted |
-| Tone gain after power-up (dB) | at least 14 | 16.04 | 17.36 | 17.35 | extracted |
-| Tone gain, 20 mismatch samples at tt, worst (dB) | at least 14 | 17.09 | | | extracted |
+| Cascode current (mA) | 2.35 to 2.65 | 2.464 | 2.496 | 2.526 | extracted |
+| Cascode current, 20 mismatch samples at tt (mA) | 2.35 to 2.65 | 2.457 | | 2.539 | extracted |
+| Tone gain after power-up (dB) | at least 14 | 16.04 | 17.36 | 17.36 | extracted |
+| Tone gain, 20 mismatch samples at tt (dB) | at least 14 | 17.28 | | 17.53 | extracted |
 | Power (mW) | at most 12, tt | | 11.17 | | extracted |
-| IIP3 of the model, worse load return (dBm) | at least -14, tt | | -12.08 | | model |
-| Model gain against the transistors at 1.575 GHz (dB) | at most 1 | 0.05 | 0.10 | 0.37 | model, extracted |
-| Two-tone IIP3 of the transistors, worse load return (dBm) | at least -14, tt (project row) | | -12.13 | | extracted |
-| Model IIP3 less the transistors' (dB) | within 1.5, tt (project goal) | | 0.05 | | model, extracted |
+| IIP3 of the model, worse load return (dBm) | at least -14, tt | | -12.12 | | model |
+| Model gain against the transistors at 1.575 GHz (dB) | at most 1 | 0.09 | 0.10 | 0.10 | model, extracted |
+| Two-tone IIP3 of the transistors, worse load return (dBm) | at least -14, tt (project row) | | -11.98 | | extracted |
+| Model IIP3 less the transistors' (dB) | -1.5 to 1.5, tt (project goal) | | -0.14 | | model, extracted |
 | Bank span against mid-code Ct (%) | at least 40 (project row) | 50.2 | 56.9 | 62.9 | extracted |
 
-The trim picks bias code 7 and cap code 3 at tt, 10 and 2 at ss_hot, 12 and 2 at ss_cold, and 4 and 5 at ff_cold. The 20 mismatch samples at tt picked bias codes 4 to 9.
+The trim picks bias code 7 and cap code 3 at tt, 10 and 2 at ss_hot, 12 and 2 at ss_cold, and 4 and 5 at ff_cold. The 20 mismatch samples at tt picked bias codes 5 to 10.
 
 ### Linearity
 
@@ -72,16 +72,18 @@ The follower sets most of the distortion, because its load current is mostly cap
 
 | Figure at tt | Load to 0 V | Load to 1 V | View |
 |---|---|---|---|
-| Two-tone IIP3, transistors (dBm) | -11.20 | -12.13 | extracted |
+| Two-tone IIP3, transistors (dBm) | -11.13 | -11.98 | extracted |
 | IIP3 of the fitted c3 (dBm) | -11.24 | -12.13 | extracted, fit |
-| Two-tone IIP3 of the model (dBm) | -11.20 | -12.08 | model |
-| Input 1 dB compression point (dBm) | P1DB_GND | P1DB_1V | extracted |
+| Two-tone IIP3 of the model (dBm) | -11.23 | -12.12 | model |
+| Input 1 dB compression point (dBm) | -21.9 | -22.9 | extracted |
 
-The transistor two-tone drives 1.575 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port and reads IM3 from one DFT over a 200 ns beat. Its IM3 lines rise 3.00 to 3.11 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at each corner, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.003 dB. The 1 dB compression point comes from the wide compression sweep run by `make plots` at tt (trapezoidal rule, 10 ps step), which is not part of CI.
+The transistor two-tone drives 1.575 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port and reads IM3 from one DFT over a 200 ns beat. Its IM3 lines rise 3.03 to 3.12 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at each corner, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.006 dB at every corner. These figures come from the CI run of commit f70a8f0. The 1 dB compression points come from the wide compression sweep that `make plots` runs at tt after the trim (trapezoidal rule, 10 ps step), on the circuit of the same commit and outside CI.
+
+The specification sets IIP3 at typical only. The model bench reads the model's intercept at the other corners too (load to 0 V / 1 V): -12.43 / -13.67 dBm at ss_hot, -13.14 / -14.44 dBm at ss_cold and -10.06 / -10.57 dBm at ff_cold. At ss_cold with the 1 V return that is below -14 dBm.
 
 ## Curves
 
-The curves were drawn by `make plots` (`python/glass_ear/plots.py`) from runs of the trimmed, extracted core at each corner, outside CI, on the tree of commit PLOTHASH.
+The curves were drawn by `python/glass_ear/plots.py` from the runs that `make plots` makes (the trimmed, extracted core at each corner, and the model, two-tone and wide compression runs at tt), started one by one with the rule's own commands, outside CI, on the circuit of commit f70a8f0.
 
 ![NF and gain against frequency at each corner](plots/nf_gain.png)
 
@@ -105,7 +107,7 @@ A reading that is missing, failed, repeated, drifting or unreadable stops the pr
 
 ## Layout
 
-The cascode, the cap bank and the bias cell are drawn in one Magic script, `layout/core.tcl`. Ls, Ld, R_q, the tank MIM, the decoupling and the follower stay outside the drawn core. Each drawn cell passes DRC and LVS in its own configuration (CI run of commit CIHASH).
+The cascode, the cap bank and the bias cell are drawn in one Magic script, `layout/core.tcl`. Ls, Ld, R_q, the tank MIM, the decoupling and the follower stay outside the drawn core. Each drawn cell passes DRC and LVS in its own configuration (CI run of commit f70a8f0).
 
 | Cell | Area (um2, LVS check) | Matching |
 |---|---|---|
@@ -119,7 +121,7 @@ The cascode, the cap bank and the bias cell are drawn in one Magic script, `layo
 
 The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the drawn cells as extracted, `make extract` writes `build/extracted/`. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads.
 
-The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3:
+The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3, the CI run of commit f70a8f0 gave:
 
 | Parameter | Value at tt | Meaning |
 |---|---|---|
@@ -131,9 +133,9 @@ The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF t
 | lna_rq, lna_cd | 582 ohm, 911 fF | tank shunt, with the cascode's lost share of M1's current folded in |
 | lna_af, lna_ro, lna_co | 0.893, 43.5 ohm, 289 fF | follower gain and output impedance |
 | lna_vout | 0.81 V | OUT at DC, load returned to 0 V |
-| lna_c3r, lna_c3i | set by the bench | third-order term of gm, scaled so that the model's own compression gives the fitted c3 |
+| lna_c3r, lna_c3i | -0.080, -0.057 (1/V2), load to 0 V | third-order term of the drain's swing, the fitted c3 referred from the source EMF to the drain |
 | lna_sid | 1.67e-21 A2/Hz | drain noise density, fitted so that the model's NF at f0 is the transistors' |
 | lna_f0 | 1.57542 GHz | reference of the quadrature in the third-order term |
 | lna_riref | 31.8 kohm | DC load of IREF |
 
-The model covers the band around f0. Its third-order term is a band-pass cubic of the envelope, so it gives no harmonics, and it is valid only where the transistors follow the A^2 law. Above about -36 dBm a tone it can leave that region, since the quadrature's derivative lies inside Ls's feedback.
+The model covers the band around f0. Its third-order term is a band-pass cubic of the drain's envelope, applied in the follower, so it makes no harmonics. It holds only where the transistors follow the A^2 law, which the fit checked up to 0.3 V peak at OUT (about -30 dBm from the port at tt). Above that the follower's sink starts to clip, and the 1 dB point lies near -22 dBm.

@@ -142,15 +142,17 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Cause: outside signoff the runner took the extracted cells but kept no netlist text for the cascode's probes to be looked up in.
 - Fix: the by-hand corner carries the text of the cells it includes, and a unit test runs that path.
 
-## Model intercept 2.2 dB high with the fitted c3 taken as it is
+## Model intercept 2.2 dB high with the fitted c3 on the transconductance
 - Seen: with the transistors' fitted c3 referred to vgs and put into the model's transconductance, the model's two-tone run read -9.0 dBm (load to 0 V) and -9.9 dBm (1 V), against -11.24 and -12.12 dBm from the fit (model bench at tt, bias code 7, cap code 3, extracted core).
 - Cause: the model's third-order current flows in Ls as well, so its series feedback cuts the distortion a second time. The fitted c3 is the closed-loop coefficient of the whole circuit, from the source EMF to OUT.
-- Fix: the bench runs the model's own compression at the fit's amplitudes and scales the coefficient inside the model once by the ratio that it reads. The model then reads -11.24 and -12.12 dBm in its two-tone run, and its own compression lies within 0.07 dB of the fit.
+- First fix: the coefficient inside the model was scaled by the ratio that the model's own compression read. That held at tt and ff_cold, but the scaling overshot at ss_hot (0.11 dB, against 0.1 dB allowed), and at ss_cold with the 1 V return the model's own compression left the A^2 law by 3.9 dB. With the planted tank fault at tt, the model's two-tone at -36 dBm a tone jumped to 558 mV of fundamental with no IM3 line. The quadrature term takes the derivative of vgs, and inside Ls's loop that derivative feeds back on itself.
+- Fix: the band-pass cubic acts on the drain's swing, in the follower, after the Ls loop. c3 is referred from the source EMF to the drain through the transistors' own drain swing, and the model's first compression sweep lands within 0.02 dB of the fit's intercept at tt. The model's two-tone run then reads -11.22 and -12.11 dBm at tt. This places the plan's third-order term at the follower, which sets most of the distortion.
+- The model's transient runs use gear at reltol 1e-5 and a 1.56 ps step. At 6.25 ps, gear's error on the drain's quadrature read the IM3 lines 3 % high in the model's unit test.
 
 ## Compression points too slow with gear at reltol 1e-5
 - Seen: one amplitude of the transistor compression sweep took 290 to 500 s with gear at reltol 1e-5 and a 6.25 ps step, against 35 to 47 s with the trapezoidal rule at reltol 1e-4 and the same step (tt, extracted core, load to 0 V). Ten amplitudes at four corners would have taken most of the CI's two hours.
 - Cause: the tighter tolerance costs about eight times the solver's work on the extracted core's 700 devices. The step count and iterations were not traced further.
-- Fix: the sweep keeps the 6.25 ps step (a hundredth of a period) for every amplitude, starts each from the operating point and reads whole periods, at reltol 1e-4 with the trapezoidal rule. Two runs of one amplitude in one process agreed in every printed digit (gear, reltol 1e-5). Over the window the gain lay within 0.002 dB of the A^2 law, against 0.01 dB allowed. Gear at reltol 1e-5 read the gain 0.015 to 0.019 dB lower at all five amplitudes, with the law within 0.0006 dB, and its fit gave -11.44 dBm against -11.24 dBm with the trapezoidal rule (load to 0 V). The transistors' two-tone run reads -11.20 dBm there.
+- Fix: the sweep keeps the 6.25 ps step (a hundredth of a period) for every amplitude, starts each from the operating point and reads whole periods, at reltol 1e-4 with the trapezoidal rule. Two runs of one amplitude in one process agreed in every printed digit (gear, reltol 1e-5). Over the window the gain lay within 0.002 dB of the A^2 law, against 0.01 dB allowed. Gear at reltol 1e-5 read the gain 0.015 to 0.019 dB lower at all five amplitudes, with the law within 0.0006 dB, and its fit gave -11.44 dBm against -11.24 dBm with the trapezoidal rule (load to 0 V). The transistors' two-tone run read -11.20 dBm there in the CI run of b43fe18 and -11.13 dBm in that of f70a8f0.
 
 ## Sign-off's ngspice init not read by the benches' own ngspice
 - Seen: every command bench's ngspice log said "No compatibility mode selected!", by hand and under signoff alike.
