@@ -132,7 +132,7 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
 Changes from the model's runs
 -----------------------------
 
-Two changes to the plan's Model section came from the model bench's own runs. They have not been through a review of their own, and they are listed here with the runs that led to them (``signoff sim signoff/lna.toml model --corner CORNER`` and the model's unit tests).
+Two changes to the plan's Model section came from the model bench's own runs. They have not been through a review of their own, and they are listed here with the runs that led to them: ``signoff sim signoff/lna.toml model --corner CORNER``, the model bench run by hand at tt with bias code 7 and cap code 3 (``python -m glass_ear.model --codes 7,3``), and the model's unit tests.
 
 .. list-table::
    :header-rows: 1

@@ -305,15 +305,19 @@ def test_wrapper_pins_match_top_level():
     assert len(pins) == 14
 
 
-def test_wrapper_runs(spice):
-    spice.load(wrapper_deck(PARAMS))
+def analyses(spice, deck, vdd, lines):
+    """One plot of each analysis line; the circuit and its plots are dropped afterwards."""
+    spice.load(deck)
     try:
-        circuit = bench.Circuit(spice, 0)
-        op = next(iter(circuit.analysis("op").values()))
-        ac = next(iter(circuit.analysis(f"ac lin 1 {F0:.10g} {F0:.10g}").values()))
+        circuit = bench.Circuit(spice, vdd)
+        return [next(iter(circuit.analysis(line).values())) for line in lines]
     finally:
         spice.command("remcirc")
         spice.command("destroy all")
+
+
+def test_wrapper_runs(spice):
+    op, ac = analyses(spice, wrapper_deck(PARAMS), 0, ["op", f"ac lin 1 {F0:.10g} {F0:.10g}"])
     assert float(np.real(bench.need(op, "v(iref)")[0])) == pytest.approx(IREF * RIREF, rel=1e-6)
     assert float(np.real(bench.need(op, "v(out)")[0])) == pytest.approx(
         PARAMS["vout"] * MIXER_R / (PARAMS["ro"] + MIXER_R), rel=1e-6)
@@ -340,15 +344,8 @@ def board_deck(params):
 
 
 def test_wrapper_on_board(spice):
-    spice.load(board_deck(PARAMS))
-    try:
-        circuit = bench.Circuit(spice, 1.8)
-        op = next(iter(circuit.analysis("op").values()))
-        ac = next(iter(circuit.analysis(f"ac lin 1 {F0:.10g} {F0:.10g}").values()))
-        noise = next(iter(circuit.analysis(f"noise v(out) vsource lin 1 {F0:.10g} {F0:.10g}").values()))
-    finally:
-        spice.command("remcirc")
-        spice.command("destroy all")
+    op, ac, noise = analyses(spice, board_deck(PARAMS), 1.8, [
+        "op", f"ac lin 1 {F0:.10g} {F0:.10g}", f"noise v(out) vsource lin 1 {F0:.10g} {F0:.10g}"])
 
     # the board's ground bond lifts VSS, so every voltage is taken from it
     iref = bench.need(op, "v(iref)")[0] - bench.need(op, "v(vss)")[0]

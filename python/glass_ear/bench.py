@@ -196,6 +196,10 @@ def corner_from_environment():
     }
 
 
+def print_views(corner):
+    print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
+
+
 def compose(title, body, corner):
     lines = [title] + corner["lines"]
     found = False
@@ -611,7 +615,7 @@ def run(deck, codes=None, log=None):
     if name in TONE_BENCHES:
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
     corner = corner_from_environment()
-    print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
+    print_views(corner)
     control = rename_probes(control, corner)
     spice = open_spice(log)
     spice.load(compose(title, body, corner))

@@ -138,7 +138,7 @@ def check(record):
 
 def run(folder, log):
     corner = bench.corner_from_environment()
-    print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
+    bench.print_views(corner)
     _, body, _ = bench.read_deck(DECK)
     spice = bench.open_spice(log)
     spice.load(bench.compose(TITLE, body, corner))

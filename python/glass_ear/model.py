@@ -356,8 +356,7 @@ def model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, 
 def run(codes=None, log=None):
     title, body, control = bench.read_deck(DECK)
     corner = bench.corner_from_environment()
-    corner["iref"] = float(os.environ.get("SIGNOFF_IREF", "20e-6"))
-    print("view: " + ", ".join(f"{cell} {view}" for cell, view in sorted(corner["views"].items())), flush=True)
+    bench.print_views(corner)
     print("model view: Verilog-A, build/model/lna.osdi", flush=True)
     if not OSDI.is_file():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing; run make model")
@@ -367,6 +366,7 @@ def run(codes=None, log=None):
     spice.command(f"osdi {OSDI}")
     spice.load(bench.compose(title, body, corner))
     circuit = bench.Circuit(spice, corner["vdd"])
+    corner["iref"] = circuit.dc_value("iref")
 
     def out(lines):
         for line in lines:

@@ -66,12 +66,18 @@ def save(figure, path):
 
 # FIGURES
 
-def noise_and_gain(runs, view, path):
+def stacked(runs, freq_key, top_key, bottom_key):
+    """Two panels over one frequency axis, a curve of each run in both, the legend's labels on top."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
     for index, run in enumerate(runs):
-        freq = np.asarray(run["freq"]) / 1e9
-        top.plot(freq, run["nf_db"], color=color(index), label=label(run))
-        bottom.plot(freq, run["gain_db"], color=color(index))
+        freq = np.asarray(run[freq_key]) / 1e9
+        top.plot(freq, run[top_key], color=color(index), label=label(run))
+        bottom.plot(freq, run[bottom_key], color=color(index))
+    return figure, top, bottom
+
+
+def noise_and_gain(runs, view, path):
+    figure, top, bottom = stacked(runs, "freq", "nf_db", "gain_db")
     top.axhline(NF_LIMIT_DB, color="0.3", linestyle="--", linewidth=1)
     bottom.axhline(GAIN_LIMIT_DB, color="0.3", linestyle="--", linewidth=1)
     band(top, named=True)
@@ -101,11 +107,7 @@ def input_match(runs, view, path):
 
 
 def stability(runs, view, path):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
-    for index, run in enumerate(runs):
-        freq = np.asarray(run["stability_freq"]) / 1e9
-        top.plot(freq, run["k"], color=color(index), label=label(run))
-        bottom.plot(freq, run["delta"], color=color(index))
+    figure, top, bottom = stacked(runs, "stability_freq", "k", "delta")
     for axis in (top, bottom):
         axis.axhline(1, color="0.3", linestyle="--", linewidth=1)
         axis.set_xscale("log")

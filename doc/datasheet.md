@@ -25,7 +25,7 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input pad, the die side of Lg |
-| OUT | output | to the mixer, DC coupled, 0.6 to 1.0 V over the corners |
+| OUT | output | to the mixer, DC coupled, 0.60 to 1.01 V over the corners with the load returned to 0 V (model bench, CI run of f70a8f0) |
 | IREF | input | 20 uA reference current into the macro |
 | BIAS_TRIM0..3 | input | cascode current trim, binary, static CMOS levels, bit 0 the LSB |
 | CAP_TRIM0..3 | input | gate capacitance trim, binary, static CMOS levels, bit 0 the LSB |
@@ -103,7 +103,7 @@ The trim is done once per part at test, with the part powered and the 20 uA refe
 2. With that bias code set, read S11 from 1.565 to 1.585 GHz at each of the 16 cap codes, and keep the code whose worst in-band S11 is lowest, the lower code on a tie.
 3. Write both codes into the chip's trim register, which holds BIAS_TRIM and CAP_TRIM static.
 
-A reading that is missing, failed, repeated, drifting or unreadable stops the procedure, and a pick at either end of a range is reported. A bias code steps the current by 3.75 % of nominal, at most 4.4 % of the current from code 2 up. A cap code steps Ct by 8.8 to 13.9 fF for each unit of its weight over the corners. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
+A reading that is missing, failed, repeated, drifting or unreadable stops the procedure, and a pick at either end of a range is reported. A bias code steps the current by 3.75 % of nominal by design, and by at most 4.38 % of the current from code 2 up (the bias configuration's dac_step row). A cap code steps Ct by 8.80 to 13.88 fF for each unit of its weight over the corners (the capbank configuration's unit_step row). Both figures come from the extracted cells in the CI run of commit f70a8f0. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
 
 ## Layout
 

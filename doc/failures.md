@@ -145,7 +145,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Model intercept 2.2 dB high with the fitted c3 on the transconductance
 - Seen: with the transistors' fitted c3 referred to vgs and put into the model's transconductance, the model's two-tone run read -9.0 dBm (load to 0 V) and -9.9 dBm (1 V), against -11.24 and -12.12 dBm from the fit (model bench at tt, bias code 7, cap code 3, extracted core).
 - Cause: the model's third-order current flows in Ls as well, so its series feedback cuts the distortion a second time. The fitted c3 is the closed-loop coefficient of the whole circuit, from the source EMF to OUT.
-- First fix: the coefficient inside the model was scaled by the ratio that the model's own compression read. That held at tt and ff_cold, but the scaling overshot at ss_hot (0.11 dB, against 0.1 dB allowed), and at ss_cold with the 1 V return the model's own compression left the A^2 law by 3.9 dB. With the planted tank fault at tt, the model's two-tone at -36 dBm a tone jumped to 558 mV of fundamental with no IM3 line. The quadrature term takes the derivative of vgs, and inside Ls's loop that derivative feeds back on itself.
+- First fix: the coefficient inside the model was scaled by the ratio that the model's own compression read. That held at tt and ff_cold, but the scaling overshot at ss_hot (0.11 dB, against 0.1 dB allowed), and at ss_cold with the 1 V return the model's own compression left the A^2 law by 3.9 dB (`signoff sim signoff/lna.toml model --corner ss_hot`, and the same at ss_cold). With the planted tank fault at tt, the model's two-tone at -36 dBm a tone jumped to 558 mV of fundamental with no IM3 line. The quadrature term takes the derivative of vgs, and inside Ls's loop that derivative feeds back on itself.
 - Fix: the band-pass cubic acts on the drain's swing, in the follower, after the Ls loop. c3 is referred from the source EMF to the drain through the transistors' own drain swing, and the model's first compression sweep lands within 0.02 dB of the fit's intercept at tt. The model's two-tone run then reads -11.22 and -12.11 dBm at tt. This places the plan's third-order term at the follower, which sets most of the distortion.
 - The model's transient runs use gear at reltol 1e-5 and a 1.56 ps step. At 6.25 ps, gear's error on the drain's quadrature read the IM3 lines 3 % high in the model's unit test.
 
