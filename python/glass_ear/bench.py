@@ -76,16 +76,6 @@ def read_deck(path):
     return text[0], body, [line for line in control if line and not line.startswith("*")]
 
 
-def by_hand_init():
-    """A .spiceinit with the sign-off run's init, for a libngspice started in that folder."""
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return
-    folder = ROOT / "build" / "bench" / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-
-
 # libngspice reads .spiceinit from its working folder alone, never from SPICE_USERINIT_DIR,
 # so the sign-off run's init is given as commands before the circuit loads
 SESSION = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from glass_ear.bench import by_hand_init
-from glass_ear.ngspice import Ngspice, NgspiceError
+from glass_ear.bench import open_spice
+from glass_ear.ngspice import NgspiceError
 from glass_ear.noise_optimum import F0, FINGER_WIDTH_UM, I_DRAIN, OMEGA0, InputNetwork, SizingError, gate_resistance
 
 # NOISE REFERENCE
@@ -179,17 +179,9 @@ def play(spice, deck, name, samples=()):
     return printed, {vector: spice.vector(f"{made[vector]}.{vector}") for vector in samples}
 
 
-def simulate(deck, name, folder, init, samples):
+def simulate(deck, name, folder, samples):
     with open(folder / f"{name}.log", "w") as log:
-        # libngspice reads .spiceinit from the working directory when it starts, and unlike the
-        # ngspice program it ignores SPICE_USERINIT_DIR, so it is started from inside that folder.
-        here = os.getcwd()
-        os.chdir(init)
-        try:
-            spice = Ngspice(log=log)
-        finally:
-            os.chdir(here)
-        spice.command("set num_threads=1")
+        spice = open_spice(log)
         printed, vectors = play(spice, deck, name, samples)
         return spice.lines, printed, vectors
 
@@ -198,11 +190,10 @@ def run_ngspice(deck, name, folder, samples=()):
     """Printed values and the named let vectors of one deck, run in a process of its own."""
     # Each further circuit in one libngspice loads the kit more slowly than the last (5 s, then
     # 15, 21 and 37 s for one deck), so every deck gets a fresh process.
-    by_hand_init()
     context = multiprocessing.get_context("spawn")
     try:
         with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-            job = pool.submit(simulate, deck, name, folder.resolve(), os.environ["SPICE_USERINIT_DIR"], samples)
+            job = pool.submit(simulate, deck, name, folder.resolve(), samples)
             lines, printed, vectors = job.result()
     except (NgspiceError, OSError) as error:
         raise SizingError(f"ngspice {name}: {error}") from None

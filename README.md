@@ -20,7 +20,7 @@ glass-ear is a trimmed GPS L1 low-noise amplifier hard macro for SKY130, at tran
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit f70a8f0, on 2026-12-24. Later commits changed only documents, the plot script, the wording of the pending list and the header comment of one fault patch. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt. Model rows come from the Verilog-A model fitted at that corner to the extracted core.
+The figures below come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit f70a8f0, on 2026-12-24. Later commits changed no circuit, deck, limit or fault; they changed documents, the plot script, the wording of the pending list and the structure of the runner code. The cascode, the bank and the bias cell are simulated as Magic extracts them, with capacitance only. The follower, the inductors, R_q, the tank MIM and the decoupling are schematics, because the plan keeps them outside the drawn core. Signoff therefore labels the trimmed rows "met on the schematic", while each bench prints the view of every cell and fails unless the three drawn cells come extracted. Every row is taken after the trim. Mismatch rows run 20 fixed-seed samples at tt. Model rows come from the Verilog-A model fitted at that corner to the extracted core.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
