@@ -9,9 +9,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd tt_rc_low tt_rc_high
 CURVE_CORNERS := tt ss_hot ss_cold ff_cold
+INTERCEPT_CORNERS := ss_hot ss_cold ff_cold
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists layout extract sizing check test signoff pending model crossings plots clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout extract sizing check test signoff pending times model crossings intercepts plots clean \
+  $(BENCHES:%=bench-%)
 
 all: netlists layout sizing model
 
@@ -54,21 +56,35 @@ build/sizing/report.md: python/glass_ear/sizing.py python/glass_ear/noise_optimu
   python/glass_ear/sizing_report.py python/glass_ear/ngspice.py python/glass_ear/bench.py
 	$(PYTHON) -m glass_ear.sizing --out build/sizing
 
-check: test signoff pending
+check: test signoff pending times
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# signoff takes the limits from its own copy and judges every configuration whole
+# signoff takes the limits from its own copy and judges every configuration whole. The
+# configurations run side by side, lna first because its runs are the longest, and each
+# one's output is shown when all have ended.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 signoff: netlists
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@failed=0; pids=""; \
+	for name in $(filter lna,$(SIGNOFF_RUNS)) $(filter-out lna,$(SIGNOFF_RUNS)); do \
+	  signoff run signoff/$$name.toml >build/signoff-logs/$$name.txt 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || failed=1; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/signoff-logs/$${entry#*:}.txt; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# how long each simulation and tool run of the last signoff run took, longest first
+times:
+	$(PYTHON) -m glass_ear.run_times $(patsubst signoff/%.toml,build/signoff/%,$(filter-out %.limits.toml,$(CONFIGS)))
 
 # one bench at typical and the codes that the trim picks there, while designing
 $(BENCHES:%=bench-%): bench-%: extract
@@ -84,6 +100,18 @@ crossings: netlists layout
 	    grep "^$$bench $$corner" build/crossings/$$corner.$$bench.txt || { echo "no figures from $$bench at $$corner"; exit 1; }; \
 	  done; \
 	done
+
+# the intercepts at the corners where sign-off runs no compression sweep, outside CI;
+# make -j3 intercepts runs the three corners side by side
+intercepts: $(INTERCEPT_CORNERS:%=build/intercepts/%.txt)
+	@cat $^ | grep "^intercept "
+
+build/intercepts/%.txt: netlists layout model
+	@mkdir -p $(@D)
+	signoff sim benches/curves.toml intercept --corner $* --samples 0 --out build/intercepts/$* >$@.log 2>&1 \
+	  || { cat $@.log; exit 1; }
+	@grep -q "^intercept $*:" $@.log || { echo "no figures from the intercept at $*"; exit 1; }
+	mv $@.log $@
 
 # the datasheet's curves, outside CI: the trimmed extracted core at each corner of benches/curves.toml;
 # the PNGs are committed beside their generators

@@ -3,7 +3,7 @@
 
 * The bench runner sets both tones' amplitudes and the mixer load's return
 * after the trim, and each level starts from the operating point.
-vsource src tone2 dc 0 ac 1 sin(0 0 1.575g 0)
+vsource src tone2 dc 0 ac 1 sin(0 0 1.57g 0)
 vtone2 tone2 0 dc 0 sin(0 0 1.58g 0)
 
 .control

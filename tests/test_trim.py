@@ -29,6 +29,10 @@ def case(name):
         ("bias_tie", 6, 2.490e-3, False),
         ("bias_top_end", 15, 2.450e-3, True),
         ("bias_bottom_end", 0, 2.560e-3, True),
+        ("bias_stale", 6, 2.490e-3, False),
+        ("bias_equal_nearer", 3, 2.496e-3, False),
+        ("bias_equal_farther", 6, 2.490e-3, False),
+        ("bias_broken_dac", 3, 2.138554e-3, False),
     ],
 )
 def test_bias_pick(name, code, current, at_end):
@@ -62,7 +66,7 @@ def test_bias_target_refused(target):
         ("bias_repeated", r"bias code 4: repeated reading"),
         ("bias_garbled", r"bias code 5: garbled line 6"),
         ("bias_drift", r"bias code 8: current still drifts"),
-        ("bias_stale", r"bias code 10: current .* equals that of code 9"),
+        ("bias_guard", r"bias code 10: current -1.000000e\+99 A is the guard value"),
         ("bias_zero", r"bias code 0: current .* not positive"),
         ("bias_negative", r"bias code 3: current .* not positive"),
     ],
@@ -111,9 +115,27 @@ def test_bias_drift_at_limit_is_taken():
         read_bias(text)
 
 
-def test_bias_same_current_in_other_digits_is_stale():
+def test_bias_same_current_in_other_digits_ties():
     text = case("bias_near_low").replace("icas=2.740000e-03", "icas=0.002665")
-    with pytest.raises(TrimError, match="bias code 10: .* code 9"):
+    assert read_bias(text)[10].icas == read_bias(text)[9].icas
+    assert pick_bias(text, target=2.665e-3).code == 9
+    assert pick_bias(text, target=2.7e-3).code == 9
+
+
+def test_bias_broken_dac_target_above():
+    assert pick_bias(case("bias_broken_dac"), target=2.6e-3).code == 4
+
+
+@pytest.mark.parametrize("icas", ["-1e99", "-1.000000e+99", "-1.0E+99", "-100000e94"])
+def test_bias_guard_in_any_digits(icas):
+    text = case("bias_near_low").replace("icas=2.740000e-03", f"icas={icas}")
+    with pytest.raises(TrimError, match="bias code 10: .* guard value"):
+        read_bias(text)
+
+
+def test_bias_near_guard_is_only_negative():
+    text = case("bias_near_low").replace("icas=2.740000e-03", "icas=-1.000001e+99")
+    with pytest.raises(TrimError, match="bias code 10: .* not positive"):
         read_bias(text)
 
 
@@ -170,6 +192,7 @@ def test_cap_points_in_any_order():
         ("cap_few_points", r"cap code 13: 2 frequency points"),
         ("cap_short_sweep", r"cap code 4: sweep ends at"),
         ("cap_far_start", r"cap code 4: sweep starts at"),
+        ("cap_guard", r"cap code 5: S11 at 1.575000e\+09 Hz is the guard value"),
     ],
 )
 def test_cap_fault(name, message):

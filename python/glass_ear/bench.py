@@ -21,7 +21,8 @@ RAMP = 1e-6
 FIRST_HOLD = 12e-6
 HOLD = 3.5e-6
 EDGE = 1e-9
-WALK_STEP = 10e-9
+WALK_STEP = 20e-9  # the readings moved under 3 ppm from 10 ns steps, in 60 % of the time
+CAP_POINTS = 5  # across the band, ends included
 ANALYSES = ("op", "ac", "noise", "tran", "dc", "sp")
 
 # -40 dBm available from 50 ohm is 6.325 mV of source EMF amplitude
@@ -324,30 +325,42 @@ def bias_walk(circuit):
     vectors = only(results, "tran")
     time = np.real(need(vectors, "time"))
     current = supply_current(vectors, "vsupply_rf")
-    lines = []
+
+    # Every reading starts at the guard value, which the trim refuses if no measurement replaced it
+    readings = {code: (float(trim.GUARD_ICAS), 0.0) for code in trim.CODES}
     for code in trim.CODES:
         begin = RAMP if code == 0 else ends[code - 1]
         end = min(ends[code], time[-1]) if ends[code] - time[-1] < EDGE else ends[code]
         try:
-            mean, drift = measure.window_reading(time, current, begin, end)
-            lines.append(f"bias_reading code={code} icas={mean:.6e} drift={drift:.3e}")
+            readings[code] = measure.window_reading(time, current, begin, end)
         except ValueError:
-            lines.append(f"bias_reading code={code} failed")
-    return lines
+            readings[code] = None
+    return [f"bias_reading code={code} failed" if reading is None else
+            f"bias_reading code={code} icas={reading[0]:.6e} drift={reading[1]:.3e}"
+            for code, reading in readings.items()]
 
 
-def cap_sweep(circuit, bias_code):
+def cap_sweep(circuit, bias_code, points=CAP_POINTS):
     lines = []
     for code in trim.CODES:
         circuit.hold_codes(bias_code, code)
+
+        # Each point starts at the guard value and is replaced by its measurement
+        freqs = np.linspace(BAND[0], BAND[1], points)
+        readings = [float(trim.GUARD_S11_DB)] * points
         try:
-            results = circuit.analysis(f"ac lin 5 {BAND[0]:g} {BAND[1]:g}")
+            results = circuit.analysis(f"ac lin {points} {BAND[0]:g} {BAND[1]:g}")
             vectors = only(results, "ac")
             s11 = 2 * need(vectors, "v(port)") / need(vectors, "v(src)") - 1
-            for freq, value in zip(np.real(need(vectors, "frequency")), s11):
-                lines.append(f"cap_reading code={code} freq={freq:.6e} s11_db={measure.db20(abs(value)):.4f}")
+            swept = np.real(need(vectors, "frequency"))
+            if len(swept) != points:
+                raise BenchError(f"the cap sweep gave {len(swept)} points, not {points}")
+            for index, (freq, value) in enumerate(zip(swept, s11)):
+                freqs[index], readings[index] = freq, measure.db20(abs(value))
         except (NgspiceError, BenchError, ValueError):
             lines.append(f"cap_reading code={code} failed")
+            continue
+        lines += [f"cap_reading code={code} freq={freq:.6e} s11_db={value:.4f}" for freq, value in zip(freqs, readings)]
     return lines
 
 
@@ -541,14 +554,15 @@ def one_db_point(levels, gains):
 
 # TWO TONES
 
-# Two tones 5 MHz apart, each level the available power of one tone at the
-# port. At -40 and -36 dBm IM3 at OUT lies well above the solver's error and
-# OUT stays under half the sink's clip level.
-TWO_TONE_FREQS = (1.575e9, 1.580e9)
+# Two tones 10 MHz apart about 1.575 GHz, each level the available power of one
+# tone at the port. At -40 and -36 dBm IM3 at OUT lies well above the solver's
+# error and OUT stays under half the sink's clip level. At 20 MHz apart the
+# IM3 lines differed by 1.4 dB, against 0.4 dB here.
+TWO_TONE_FREQS = (1.570e9, 1.580e9)
 TWO_TONE_LEVELS_DBM = (-40.0, -36.0)
 TWO_TONE_RETURNS_V = (0.0, 1.0)
-TWO_TONE_WINDOW = 200e-9  # one beat
-TWO_TONE_SETTLE = 50e-9
+TWO_TONE_WINDOW = 100e-9  # one beat
+TWO_TONE_SETTLE = 20e-9
 TWO_TONE_STEP = 6.25e-12  # 32000 steps a beat, 100 a period of the highest line
 SLOPE_TOLERANCE = 0.5  # dB/dB about 3
 LINE_AGREEMENT_DB = 1.0

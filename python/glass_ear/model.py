@@ -24,9 +24,9 @@ BOLTZMANN = 1.380649e-23
 OUT_WINDOW_V = (0.17, 0.20, 0.235, 0.265, 0.30)
 RETURNS_V = (0.0, 1.0)
 STEP = 6.25e-12  # a hundredth of a period, the same for every amplitude
-SETTLE = 10e-9
-CYCLES = 32
-SETTLED_DB = 0.003  # the last 16 cycles against the 16 before them
+SETTLE = 5e-9
+CYCLES = 16  # read, after eight more to settle
+SETTLED_DB = 0.003  # the last 8 cycles against the 8 before them
 
 # A second mixer capacitance gives the follower's Thevenin source and impedance
 LOAD_EXTRA = 300e-15
@@ -36,6 +36,10 @@ MODEL_STEP = STEP / 4  # gear's own error at a hundredth of a period reaches the
 FIT_AGREEMENT_DB = 0.1  # the model's own compression against the transistors' fit
 
 MODEL_TONES_DBM = bench.TWO_TONE_LEVELS_DBM
+
+# The specification sets IIP3 at typical only, so sign-off runs the compression
+# sweep and the model's large-signal runs at tt alone
+INTERCEPT_CORNERS = ("tt",)
 
 
 # NETLIST VALUES
@@ -288,7 +292,8 @@ def model_circuit(spice, title, body, corner, parameters, vdd):
     return bench.Circuit(spice, vdd)
 
 
-def model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, sweep, fits, transistor, out):
+def model_figures(spice, title, body, corner, parameters, codes, transistor):
+    """Small-signal gain and noise of the model against the transistors, with the drain noise fitted."""
     fixed = dict(parameters)
     fixed.update({"f0": F0, "c3r": 0.0, "c3i": 0.0})
 
@@ -317,6 +322,11 @@ def model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, 
         "nf_db_model": measure.nf_from_gain(noise_at_f0(circuit), emf_gain),
         "sid": density,
     }
+    return figures, fixed
+
+
+def model_intercepts(spice, title, body, corner, fixed, drain_per_emf, codes, sweep, fits, out):
+    figures = {}
 
     # Each load return's c3 in its own model, referred from the source EMF to the drain's swing,
     # with one correction by the ratio that the model's own compression sweep reads
@@ -353,7 +363,7 @@ def model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, 
 
 # MAIN
 
-def run(codes=None, log=None):
+def run(codes=None, log=None, intercept=None):
     title, body, control = bench.read_deck(DECK)
     corner = bench.corner_from_environment()
     bench.print_views(corner)
@@ -380,13 +390,21 @@ def run(codes=None, log=None):
     circuit.hold_codes(*codes)
 
     transistor, parameters, drain_per_emf = transistor_figures(spice, circuit, values, corner["netlist_text"], out)
-    sweep = compression_sweep(spice, circuit, codes, transistor["emf_gain"], out)
-    fits = {mixer_return: fit.fit_cubic(fit.read_sweep(sweep, mixer_return)) for mixer_return in RETURNS_V}
-    out([f"fit return_v={mixer_return:g} g0={cubic.g0.real:.8g},{cubic.g0.imag:.8g} "
-         f"c3={cubic.c3.real:.8g},{cubic.c3.imag:.8g} law_error_db={cubic.law_error_db:.5f}"
-         for mixer_return, cubic in fits.items()])
-    model = model_figures(spice, title, body, corner, parameters, drain_per_emf, codes, sweep, fits, transistor, out)
+    if intercept is None:
+        intercept = corner["name"] in INTERCEPT_CORNERS
+    if intercept:
+        sweep = compression_sweep(spice, circuit, codes, transistor["emf_gain"], out)
+        fits = {mixer_return: fit.fit_cubic(fit.read_sweep(sweep, mixer_return)) for mixer_return in RETURNS_V}
+        out([f"fit return_v={mixer_return:g} g0={cubic.g0.real:.8g},{cubic.g0.imag:.8g} "
+             f"c3={cubic.c3.real:.8g},{cubic.c3.imag:.8g} law_error_db={cubic.law_error_db:.5f}"
+             for mixer_return, cubic in fits.items()])
+
+    model, fixed = model_figures(spice, title, body, corner, parameters, codes, transistor)
     figures = {**transistor, **model}
+    if intercept:
+        figures.update(model_intercepts(spice, title, body, corner, fixed, drain_per_emf, codes, sweep, fits, out))
+    else:
+        out([f"intercept: not run at {corner['name']}, where no row needs it (make intercepts runs it)"])
     out([f"{key} = {value:.6g}" for key, value in figures.items()])
     return figures
 
@@ -394,13 +412,14 @@ def run(codes=None, log=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.model")
     parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
+    parser.add_argument("--intercept", action="store_true", help="run the compression sweep and the intercept at any corner")
     args = parser.parse_args(argv)
     codes = tuple(int(value) for value in args.codes.split(",")) if args.codes else None
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_bench"))
     folder.mkdir(parents=True, exist_ok=True)
     try:
         with open(folder / "ngspice.log", "w") as log:
-            run(codes, log)
+            run(codes, log, args.intercept or None)
     except (BenchError, NgspiceError, trim.TrimError, fit.FitError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

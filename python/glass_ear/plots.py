@@ -241,7 +241,7 @@ def linearity(data, path):
     right.set_xlabel("port power per tone (dBm)")
     right.set_ylabel("OUT per tone, fundamental and IM3 (dBV)")
     right.legend(fontsize=6, loc="lower right")
-    right.set_title("Two tones, 1.575 and 1.580 GHz, tt", fontsize=10)
+    right.set_title("Two tones, {:.3f} and {:.3f} GHz, tt".format(*(freq / 1e9 for freq in bench.TWO_TONE_FREQS)), fontsize=10)
     figure.suptitle("Linearity, extracted core, with the fitted model", fontsize=11)
     save(figure, path)
 

@@ -10,6 +10,12 @@ BAND_HIGH = Decimal("1.585e9")  # Hz
 EDGE_SLACK = Decimal("1e6")  # Hz
 MIN_POINTS = 3
 
+# Each reading holds these until its measurement replaces them. No circuit
+# draws -1e99 A or reflects +999 dB, so a reading that still holds one was
+# never measured (a failed meas in ngspice keeps the value it had).
+GUARD_ICAS = Decimal("-1e99")  # A
+GUARD_S11_DB = Decimal("999")
+
 BIAS_PREFIX = "bias_reading"
 CAP_PREFIX = "cap_reading"
 
@@ -104,6 +110,8 @@ def read_bias(text):
 
         icas = _number("bias", number, line, "icas", match.group(3))
         drift = _number("bias", number, line, "drift", match.group(4))
+        if icas == GUARD_ICAS:
+            raise TrimError(f"bias code {code}: current {match.group(3)} A is the guard value, so it was never measured")
         if icas <= 0:
             raise TrimError(f"bias code {code}: current {match.group(3)} A is not positive")
         if drift < 0:
@@ -112,17 +120,11 @@ def read_bias(text):
             raise TrimError(f"bias code {code}: current still drifts by {drift} over the last tenth of its hold, above {DRIFT_LIMIT}")
         readings[code] = BiasReading(code, float(icas), float(drift), icas)
 
+    # Two codes may read the same current: a broken DAC does that, and the
+    # bias row judges the code picked from it.
     missing = [code for code in CODES if code not in readings]
     if missing:
         raise TrimError(f"bias code {', '.join(map(str, missing))}: missing reading")
-
-    # A failed meas inside the code loop keeps the value of the code before it.
-    seen = {}
-    for code in CODES:
-        icas = readings[code].icas_printed
-        if icas in seen:
-            raise TrimError(f"bias code {code}: current {icas} A equals that of code {seen[icas]}, a stale meas")
-        seen[icas] = code
     return readings
 
 
@@ -140,6 +142,8 @@ def read_cap(text):
 
         freq = _number("cap", number, line, "freq", match.group(3))
         s11 = _number("cap", number, line, "s11_db", match.group(4))
+        if s11 == GUARD_S11_DB:
+            raise TrimError(f"cap code {code}: S11 at {match.group(3)} Hz is the guard value, so it was never measured")
         if freq <= 0:
             raise _garbled("cap", number, line, "frequency is not positive")
         sweep = points.setdefault(code, {})
