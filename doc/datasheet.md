@@ -103,7 +103,7 @@ The trim is done once per part at test, with the part powered and the 20 uA refe
 2. With that bias code set, read S11 from 1.565 to 1.585 GHz at each of the 16 cap codes, and keep the code whose worst in-band S11 is lowest, the lower code on a tie.
 3. Write both codes into the chip's trim register, which holds BIAS_TRIM and CAP_TRIM static.
 
-A reading that is missing, failed, repeated, drifting or unreadable stops the procedure, and a pick at either end of a range is reported. A bias code steps the current by 3.75 % of nominal by design, and by at most 4.38 % of the current from code 2 up (the bias configuration's dac_step row). A cap code steps Ct by 8.80 to 13.88 fF for each unit of its weight over the corners (the capbank configuration's unit_step row). Both figures come from the extracted cells in the CI run of commit f70a8f0. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
+Each reading starts from a guard value that no circuit gives (-1e99 A, +999 dB) and is replaced by its measurement. A reading that is missing, failed, given twice for one code, drifting or unreadable, or that still holds its guard value, stops the procedure, and a pick at either end of a range is reported. Two codes that read the same current are kept, because a broken DAC gives them, and the bias row then judges the current of the code picked. A bias code steps the current by 3.75 % of nominal by design, and by at most 4.38 % of the current from code 2 up (the bias configuration's dac_step row). A cap code steps Ct by 8.80 to 13.88 fF for each unit of its weight over the corners (the capbank configuration's unit_step row). Both figures come from the extracted cells in the CI run of commit f70a8f0. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
 
 ## Layout
 

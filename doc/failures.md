@@ -163,3 +163,23 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the transistor compression sweep up to -30 dBm stopped with "the gain drops only 0.05 dB over the sweep" (tt, extracted core).
 - Cause: its levels were set for the first circuit, which compressed 1.6 dB by -30 dBm. The 3 mA sink and the lower gain moved the 1 dB point far up.
 - Fix: the sweep now runs from -50 to -20 dBm.
+
+## Two tones 20 MHz apart
+- Seen: with tones at 1.56 and 1.58 GHz over a 50 ns beat, the lower and upper IM3 lines read 126.2 and 107.0 uV at -40 dBm with the load returned to 0 V, 1.43 dB apart, and the two_tone bench stopped on its 1 dB check (by hand at tt, codes 7 and 3, extracted core).
+- Cause: a 50 ns beat holds whole cycles of every line only on a 20 MHz grid, which puts the tones off centre and IM3 at 1.54 and 1.60 GHz, where the input network and the tank no longer treat both lines alike.
+- Fix: 1.570 and 1.580 GHz over a 100 ns beat, centred on 1.575 GHz. The lines then agreed within 0.46 dB and the IM3 slopes were 2.99 to 3.11 dB/dB (`signoff sim signoff/lna.toml two_tone --corner tt`).
+
+## Two-tone lines that move with the settling time
+- Seen: with the tones 10 MHz apart, the lower IM3 line at -40 dBm (load to 0 V) read 128.6, 132.8 and 127.2 uV after 10, 20 and 50 ns to settle, and the intercept with the 1 V return moved by about 0.1 dB between 20 and 50 ns (by hand at tt, codes 7 and 3, extracted core).
+- Cause: not traced further. The tones start at full level from the operating point, so the window opens while the slower parts of the circuit may still move, for example the gate's bias through R_B and the Vcas bypass.
+- Fix: none beyond 20 ns to settle, which keeps both lines within 0.5 dB of each other and the intercept within 0.03 dB of the old bench's at the worse return. A longer settle costs 30 ns of 6.25 ps steps at each of the four levels.
+
+## Bit-weight fault caught once equal currents are valid
+- Seen: with the trim refusing two codes that read the same current, the planted bit-weight fault made the bias bench stop at every corner, so signoff counted no catch.
+- Cause: the equal-current rule stood in for a guard against a failed meas, and a broken DAC really does give equal currents.
+- Fix: each reading starts from a guard value (-1e99 A, +999 dB) that the trim refuses, and equal currents are kept. Under the fault the trim picks code 3 at tt, and the bias row reads 2.1525 mA against 2.35 mA (`signoff sim signoff/lna.toml bias --corner tt` on a patched copy).
+
+## Tone bench on 10 points a cycle
+- Seen: with the sampled tone at 10 points a cycle, the tone bench took 27 s against 46 s, but the tone gain read 17.286 dB against 17.357 dB at 20 points (by hand at tt, codes 7 and 3, extracted core).
+- Cause: the straight segments between samples carry less of the fundamental and more harmonics at 10 points, and the gain from RFIN to OUT did not cancel it.
+- Fix: none. The tone stays at 20 points a cycle, so the 24 tone runs still take the largest share of the lna configuration's processor time.
