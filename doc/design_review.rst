@@ -48,8 +48,8 @@ First review
    * - R7
      - Trim and measurement in separate ngspice starts draw different mismatch, and a failed meas inside a code loop passes as a reading.
      - blocks every trimmed row
-     - One ngspice process a run, through the shared library: the trim and then the deck's analyses. Every reading carries its code, and a failed, missing, repeated or garbled reading is an error.
-     - Unit tests of the trim with failed, missing, repeated, garbled and stale readings (CI). ``bias_mismatch`` and ``function_mismatch`` rows, 20 samples each (CI).
+     - One ngspice process a run, through the shared library: the trim and then the deck's analyses. Every reading carries its code and starts from a guard value that no circuit gives. A failed, missing, repeated or garbled reading, or one that still holds the guard value, is an error. Two codes with equal currents are a valid reading of a broken DAC (third plan).
+     - Unit tests of the trim with failed, missing, repeated and garbled readings, readings that keep the guard value, and equal currents in both orders about the target (CI). The planted bit-weight fault fails the ``bias`` row at tt (CI run of f339ddc). ``bias_mismatch`` and ``function_mismatch`` rows, 20 samples each (CI).
    * - R8
      - Several model loads a run and the planted faults take CI past its 30-minute aim on two cores.
      - costs the aim
@@ -82,12 +82,12 @@ Second review
      - Gain droop alone misses the quadrature part of the follower's third-order error, which reads IIP3 about 3 dB high.
      - could pass a missed row
      - The model's fit takes a complex third-order coefficient from both amplitude and phase of the fundamental, and IIP3 from its magnitude. The two-tone cross-check gets a tolerance.
-     - Built. The model bench fits complex c3 from amplitude and phase at every corner, and the model's intercept lies within 1.5 dB of the ``two_tone`` row as a goal: -12.12 against -11.98 dBm at tt (CI run of f70a8f0).
+     - Built. The model bench fits complex c3 from amplitude and phase, at tt in sign-off and at the other corners with ``make intercepts`` (R17), and the model's intercept lies within 1.5 dB of the ``two_tone`` row as a goal: -12.07 against -12.01 dBm at tt (CI run of f339ddc).
    * - C3
      - A mixer biased near 1 V draws no DC from OUT, so a sink of 0.7 mA leaves the follower at 0.7 mA and its intercept near 1.6 V.
      - could miss iip3
      - M4 sinks 1.2 mA by itself (1.27 mA at tt), whether or not the mixer load draws DC.
-     - The sink is now 3 mA from a fixed mirror of IREF (R10, R14). The ``power`` row counts it, and the model bench and the ``two_tone`` bench run both load returns. At tt the 1 V return is the worse one: -12.12 dBm from the model and -11.98 dBm from the transistors' two tones (CI run of f70a8f0).
+     - The sink is now 3 mA from a fixed mirror of IREF (R10, R14). The ``power`` row counts it, and the model bench and the ``two_tone`` bench run both load returns. At tt the 1 V return is the worse one: -12.07 dBm from the model and -12.01 dBm from the transistors' two tones (CI run of f339ddc).
 
 Review of the second plan
 -------------------------
@@ -107,17 +107,17 @@ The second plan added linearity, the drawn core and the model's fit window. Its 
      - The repair of the intercept was measured without M3's well junction. The first circuit's stand-in was the p-well to n+ diode, 3.5 times the capacitance of the real p-well to deep n-well junction, and a well of 85 um2 still puts 40 to 60 fF of nonlinear capacitance at OUT.
      - costs the IIP3 margin
      - The follower carries the kit's p-well to deep n-well junction at 85 um2 and 44 um, the sink is 3 mA from a fixed mirror of IREF, and the gain from the pin is 17.5 dB at tt. The next lever, a narrower M1, made IM3 worse and was dropped. The flipped follower was not taken (see the failure notes).
-     - ``two_tone`` row at tt, both load returns: -11.98 dBm with the load returned to 1 V and -11.13 dBm returned to 0 V (CI run of f70a8f0). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
+     - ``two_tone`` row at tt, both load returns: -12.01 dBm with the load returned to 1 V and -11.26 dBm returned to 0 V (CI run of f339ddc). The -11 dBm budget is not reached at the 1 V return. The follower is not drawn, so its junction is the schematic's estimate.
    * - R11
      - A compression fit that runs to 1 dB of droop reaches into the follower's clipping and reads the clip, not the third-order term.
      - blocks iip3 and model_gain
      - The fit window is bounded by OUT's swing, about 0.17 to 0.3 V peak, with a complex coefficient and the A^2 law checked.
-     - Built. The model bench fits five points at 0.17 to 0.3 V peak at OUT for each load return at every corner, and the gain lay within 0.006 dB of the A^2 law (CI run of f70a8f0). ``iip3`` row: -12.12 dBm at tt. The fit has unit tests with a known complex cubic, a clipped curve, both orders of the points and a missing or garbled sweep (``tests/test_fit.py``). The points run on the trapezoidal rule, not gear (M2 below).
+     - Built. The model bench fits five points at 0.17 to 0.3 V peak at OUT for each load return, and the gain lay within 0.0027 dB of the A^2 law at tt (CI run of f339ddc) and within 0.0057 dB at the other corners (``make intercepts`` on commit 0ca7c1b). ``iip3`` row: -12.07 dBm at tt. The fit has unit tests with a known complex cubic, a clipped curve, both orders of the points and a missing or garbled sweep (``tests/test_fit.py``). The points run on the trapezoidal rule, not gear (M2 below).
    * - R12
      - At -50 dBm a tone, IM3 at OUT sits near the solver's error, so the two IM3 lines disagree and the intercept moves with the level.
      - blocks two_tone
      - The two_tone bench runs at -40 and -36 dBm a tone, fails unless IM3 rises 3 +- 0.5 dB for each dB of input and the lower and upper lines agree within 1 dB, and reads the intercept from the lower level.
-     - ``two_tone`` row and its checks (CI run of f70a8f0): -11.98 dBm at the worse return, slopes of 3.03 to 3.12 dB/dB at tt. The model's intercept lies 0.14 dB below it (goal, within 1.5 dB). The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
+     - ``two_tone`` row and its checks (CI run of f339ddc): -12.01 dBm at the worse return, slopes of 2.99 to 3.11 dB/dB at tt, with the tones at 1.570 and 1.580 GHz since R17. The model's intercept lies 0.06 dB below it (goal, within 1.5 dB). The FFT and intercept code has unit tests with known answers, including a missing or garbled waveform (``tests/test_measure.py``, CI).
    * - R13
      - Ct includes M1's Cgs, which lives in the cascode cell, so the bank's span judged on the bank alone reads about 96 %, and a bank of +-12.5 % would pass.
      - blocks bank_span once drawn
@@ -153,3 +153,23 @@ Two changes to the plan's Model section came from the model bench's own runs. Th
      - costs the CI's time
      - The compression sweep keeps one 6.25 ps step for every amplitude, starts from the operating point and reads whole periods, with the trapezoidal rule at reltol 1e-4. The fit's A^2 law check (0.01 dB) stays.
      - The fit's law check at every corner (CI). At tt, load to 0 V, gear at reltol 1e-5 read every point 0.015 to 0.019 dB lower, the same droop within 0.004 dB, and IIP3 0.2 dB lower (see the failure notes).
+
+Third review
+------------
+
+The third plan added the power-down mode, the GNSS-wide band mode, the whole macro drawn with its LEF, a guard value for the trim's readings and a budget for the sign-off time. Its review found four faults. R15 and R16 belong to the power-down mode and R18 to the drawn follower. Those parts are not built yet and stand in ``signoff/pending`` under ``power_down`` and ``follower``, so their rows are not in this table yet. R17 is built as follows. Its figures come from the CI run of f339ddc (``.ci/run`` on a clean clone, 8 cores) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A tone held through the wake-up costs about 2.8 s of processor time for each ns on the extracted core, about 7,000 s a corner. The lna configuration already took about 1,960 s on 8 cores, with the model bench at 1,030 to 1,140 s at every corner and two_tone (812 s at tt) starting near 1,150 s behind the 20 tone mismatch samples.
+     - costs the time aim
+     - The compression sweep runs in sign-off at tt alone, where the specification sets IIP3, and the other corners take model_gain from the model's small-signal parameters. Each compression point settles 5 ns and 8 cycles and reads 16 cycles. two_tone drives 1.570 and 1.580 GHz over a 100 ns beat after 20 ns to settle. The trim's bias walk takes 20 ns steps. ``make signoff`` starts the lna configuration first with the cells' configurations beside it, and two_tone is the first of the project's rows. Wake-up is to be read from a coarse transient with one tone window once the power-down mode is built.
+     - The run times that ``make times`` prints after sign-off, recorded in the README: 1448 s for the whole of ``.ci/run``, with two_tone (671 s, from 418 s) and the tank fault's model run (303 s) holding the stage. The fit's A^2 law at tt (0.0027 dB against 0.01 dB), the two-tone slope and line checks (2.99 to 3.11 dB/dB), and the intercepts against the CI run of f70a8f0: iip3 -12.07 against -12.12 dBm, two_tone -12.01 against -11.98 dBm. The other corners' intercepts come from ``make intercepts`` on commit 0ca7c1b, outside CI (README).

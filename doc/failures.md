@@ -177,7 +177,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Bit-weight fault caught once equal currents are valid
 - Seen: with the trim refusing two codes that read the same current, the planted bit-weight fault made the bias bench stop at every corner, so signoff counted no catch.
 - Cause: the equal-current rule stood in for a guard against a failed meas, and a broken DAC really does give equal currents.
-- Fix: each reading starts from a guard value (-1e99 A, +999 dB) that the trim refuses, and equal currents are kept. Under the fault the trim picks code 3 at tt, and the bias row reads 2.1525 mA against 2.35 mA (`signoff sim signoff/lna.toml bias --corner tt` on a patched copy).
+- Fix: each reading starts from a guard value (-1e99 A, +999 dB) that the trim refuses, and equal currents are kept. Under the fault the trim picked code 11 at tt and the bias row read 2.1525 mA against 2.35 mA (CI run of f339ddc). By hand on a patched copy, with the bias walk still on 10 ns steps, it picked code 3, which is the same circuit, and read the same current.
 
 ## Tone bench on 10 points a cycle
 - Seen: with the sampled tone at 10 points a cycle, the tone bench took 27 s against 46 s, but the tone gain read 17.286 dB against 17.357 dB at 20 points (by hand at tt, codes 7 and 3, extracted core).
