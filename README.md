@@ -102,6 +102,8 @@ Within the check, the unit tests take about 8 s. `make signoff` starts `signoff/
 | `bias_bit_weight` | bias at the four corners | 75 |
 | `bias_mirror_ratio` | build, then bias at the four corners | 70 |
 
+Each fault is aimed at the shortest bench whose row it fails. The two bias faults need only the bias bench, about 45 s a corner. The tank fault needs a figure of the model, and the model bench at tt is the only run that gives the model's intercept.
+
 Signoff starts the runs in the order of the rows, and the locked rows come before the project's own, so two_tone, the longest run, starts only at 418 s, once the 24 tone runs have been handed out, and ends the spec check at 1088 s. The faults run after the spec check, side by side, and the tank fault's model run at tt sets their length. These two runs hold the stage. The model run at tt in the spec check (179 to 533 s) is off the critical path.
 
 ## Drawn core

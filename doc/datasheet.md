@@ -77,13 +77,13 @@ The follower sets most of the distortion, because its load current is mostly cap
 | Two-tone IIP3 of the model (dBm) | -11.23 | -12.07 | model |
 | Input 1 dB compression point (dBm) | -21.9 | -22.9 | extracted |
 
-The transistor two-tone drives 1.570 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port, lets each level settle 20 ns from the operating point and reads IM3 from one DFT over the 100 ns beat. Its IM3 lines rise 2.99 to 3.11 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at tt, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.0027 dB. These figures come from the CI run of commit f339ddc. The 1 dB compression points come from the wide compression sweep that `make plots` runs at tt after the trim (trapezoidal rule, 10 ps step), outside CI, on the circuit of commit f70a8f0, which is unchanged since.
+The transistor two-tone drives 1.570 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port, lets each level settle 20 ns from the operating point and reads IM3 from one DFT over the 100 ns beat. Its IM3 lines rise 2.99 to 3.11 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at tt, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.0027 dB. These figures come from the CI run of commit f339ddc. The 1 dB compression points come from the wide compression sweep that `make plots` runs at tt after the trim (trapezoidal rule, 10 ps step), outside CI, on the code of commit 0ca7c1b.
 
 The specification sets IIP3 at typical only, so sign-off runs the compression sweep at tt alone. `make -j3 intercepts` runs it at the other corners, outside CI. On commit 0ca7c1b it gave, for the model's two-tone run with the load to 0 V / 1 V, -12.47 / -13.76 dBm at ss_hot, -13.14 / -14.48 dBm at ss_cold and -10.04 / -10.60 dBm at ff_cold, with the gain within 0.0057 dB of the A^2 law. At ss_cold with the 1 V return that is below -14 dBm.
 
 ## Curves
 
-The curves were drawn by `python/glass_ear/plots.py` from the runs that `make plots` makes (the trimmed, extracted core at each corner, and the model, two-tone and wide compression runs at tt), started one by one with the rule's own commands, outside CI, on the circuit of commit f70a8f0.
+The curves were drawn by `python/glass_ear/plots.py` from the runs that `make plots` makes (the trimmed, extracted core at each corner, and the model, two-tone and wide compression runs at tt), started side by side with the rule's own commands, outside CI, on the code of commit 0ca7c1b. The NF, S11 and stability plots came out identical to those of commit f70a8f0.
 
 ![NF and gain against frequency at each corner](plots/nf_gain.png)
 
