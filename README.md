@@ -152,7 +152,7 @@ make check    # unit tests, signoff run on every configuration in signoff/, the 
 
 The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem, Magic, OpenVAF and the SKY130 kit under `PDK_ROOT`.
 
-While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other bench names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `make crossings` runs the crossing conditions. `make -j3 intercepts` runs the model bench with its compression sweep at ss_hot, ss_cold and ff_cold, where sign-off runs none, and takes about 5.5 minutes. `make plots` redraws the datasheet's curves and the plot of the drawn core in `doc/plots/`. It trims and simulates the extracted core at each corner (`benches/curves.toml`), runs the model and two-tone benches and a wide transistor compression sweep at tt, and needs matplotlib and KLayout's Python module. None of these targets is part of CI.
+While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other bench names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `make crossings` runs the crossing conditions. `make -j3 intercepts` runs the model bench with its compression sweep at ss_hot, ss_cold and ff_cold, where sign-off runs none. Its run on commit 0ca7c1b took 5.5 minutes on 8 cores. `make plots` redraws the datasheet's curves and the plot of the drawn core in `doc/plots/`. It trims and simulates the extracted core at each corner (`benches/curves.toml`), runs the model and two-tone benches and a wide transistor compression sweep at tt, and needs matplotlib and KLayout's Python module. None of these targets is part of CI.
 
 ## Layout of the repository
 
