@@ -2,7 +2,8 @@ bias trim DAC steps into the replica line
 
 * CELL
 * REP is held near its level in the amplifier, and VCAS and VB4 load only the cell's own stacks.
-xbias iref t0 t1 t2 t3 rep vcas vb4 vdd 0 bias
+xbias iref en t0 t1 t2 t3 rep vcas vb4 enb vdd 0 bias
+ven en 0 dc {vdd}
 vdd vdd 0 dc {vdd}
 iref vdd iref dc {iref}
 vrep rep 0 dc 0.7

@@ -9,7 +9,7 @@
 .param bias_b0={bias_code%2} bias_b1={floor(bias_code/2)%2} bias_b2={floor(bias_code/4)%2} bias_b3={floor(bias_code/8)%2}
 .param cap_b0={cap_code%2} cap_b1={floor(cap_code/2)%2} cap_b2={floor(cap_code/4)%2} cap_b3={floor(cap_code/8)%2}
 
-xdut rfin out iref bias0 bias1 bias2 bias3 cap0 cap1 cap2 cap3 vdd_rf vdd vss lna
+xdut rfin out iref en bias0 bias1 bias2 bias3 cap0 cap1 cap2 cap3 vdd_rf vdd vss lna
 
 * SUPPLIES AND BONDS
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -19,8 +19,20 @@ xbond_vdd_rf supply_rf vdd_rf inductor l=1n q=40
 xbond_vss vss 0 inductor l=0.2n q=40
 
 * REFERENCE
-iref supply iref_pad dc {iref} pwl(0 0 1u {iref})
-xbond_iref iref_pad iref inductor l=1n q=40
+* The chip's reference is a PMOS mirror on its own supply, fed by the ideal
+* current, so that it runs out of compliance when the macro opens its pin.
+* viref reads the current into the pin.
+vsupply_ref supply_ref 0 dc {vdd} pwl(0 0 1u {vdd})
+iref ref_gate 0 dc {iref} pwl(0 0 1u {iref})
+xref_in ref_gate ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1
+xref_out iref_pad ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1
+viref iref_pad iref_bond dc 0
+xbond_iref iref_bond iref inductor l=1n q=40
+
+* ENABLE
+* A register line like the codes, high from power-up on
+ven en_reg 0 dc {vdd} pwl(0 0 1u {vdd})
+ren en_reg en 1k
 
 * TRIM REGISTER
 vbias0 bias0_reg 0 dc {vdd*bias_b0} pwl(0 0 1u {vdd*bias_b0})

@@ -3,7 +3,7 @@
 vsource src 0 dc 0 ac 1
 .control
 set num_threads=1
-save i(vsupply_rf) i(vsupply)
+save i(vsupply_rf) i(vsupply) i(viref)
 tran 10n 16u 0 10n
 .endc
 .end

@@ -1,7 +1,7 @@
 * GLASS-EAR BEHAVIOURAL TOP LEVEL
 * The OSDI model must be loaded first (osdi build/model/lna.osdi). Every lna_ parameter
 * must be defined globally and none has a default here, so that one left out stops the run.
-.subckt lna RFIN OUT IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
+.subckt lna RFIN OUT IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
 
 * AMPLIFIER
 nlna RFIN OUT VSS glass_ear_lna_fit

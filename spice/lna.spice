@@ -1,11 +1,11 @@
 * GLASS-EAR TOP LEVEL
-.subckt lna RFIN OUT IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
+.subckt lna RFIN OUT IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
 
 * CORE
 xcascode RFIN source drain vcas rep VSS cascode
 xcapbank RFIN source CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VSS capbank
-xbias IREF BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 VDD VSS bias
-xfollower drain OUT vb4 VDD VSS follower
+xbias IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 enb VDD VSS bias
+xfollower drain OUT vb4 enb VDD VSS follower
 
 * WIRING BETWEEN CELLS
 * Estimates for the nets that leave the drawn core; the cells' own wiring
@@ -15,6 +15,8 @@ cw_source source VSS 4f
 cw_drain drain VSS 8f
 cw_rep rep VSS 10f
 cw_vcas vcas VSS 4f
+cw_vb4 vb4 VSS 10f
+cw_enb enb VSS 20f
 
 * DEGENERATION
 * Ls plus the 0.2 nH ground bond sets the real part of the input. 1.6 nH

@@ -6,40 +6,40 @@ S {}
 E {}
 T {REFERENCE} -40 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MREF W=1 L=4 nf=1 mult=80 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {80 units of 1 x 4 um, one unit IREF / 80 (0.25 uA at 20 uA). L = 4 um keeps the DAC's output within 3 % of its ratio with 0.4 V at SUM (ss, -40 C, 1.62 V), and the area halves the units' mismatch} -60 -370 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=IREF}
+T {80 units of 1 x 4 um, one unit IREF / 80 (0.25 uA at 20 uA) on REF. L = 4 um keeps the DAC's output within 3 % of its ratio with 0.4 V at SUM (ss, -40 C, 1.62 V), and the area halves the units' mismatch} -60 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=REF}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=REF}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
 T {TRIM DAC} 300 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MBASE W=1 L=4 nf=1 mult=62 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {62 units: 0.78 of nominal at code 0, 1.34 at code 15, so the picks of the corners and crossings keep two codes spare at each end} 260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=SUM}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=IREF}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=REF}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MD0 W=1 L=4 nf=1 mult=3 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {LSB, 3 units, 3.75 % of nominal, at most 4.9 % of the current at any code: the pick lands within 2.5 % of target} 460 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l9 lab=N0}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=IREF}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=REF}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=MD1 W=1 L=4 nf=1 mult=6 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {6 units} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l13 lab=N1}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=IREF}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=REF}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MD2 W=1 L=4 nf=1 mult=12 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {12 units} 860 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l17 lab=N2}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=IREF}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=REF}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD3 W=1 L=4 nf=1 mult=24 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MSB, 24 units} 1060 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l21 lab=N3}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l22 lab=IREF}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l22 lab=REF}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -440 0 0 {name=MS0 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ T {SINK REFERENCE} 1300 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MSR W=1 L=4 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {16 units, 4 uA at 20 uA: the sink follows IREF alone, never the trim code} 1260 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l87 lab=SREF}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l88 lab=IREF}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l88 lab=REF}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l90 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=8 L=1 nf=1 mult=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -158,3 +158,68 @@ C {devices/iopin.sym} -300 -360 0 0 {name=p7 lab=VCAS}
 C {devices/iopin.sym} -300 -340 0 0 {name=p8 lab=VB4}
 C {devices/iopin.sym} -300 -320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -300 -300 0 0 {name=p10 lab=VSS}
+T {POWER-DOWN} 1600 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MEN W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l201 lab=IREF}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l202 lab=EN}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l204 lab=REF}
+T {IREF series switch: a few mV at 22 uA. Open, it leaves the chip's reference out of compliance, so it draws nothing} 1560 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=MREFOFF W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -330 0 1 {name=l205 lab=REF}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l206 lab=ENB}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1920 -270 0 1 {name=l208 lab=VSS}
+T {holds the NMOS mirror gates at VSS behind the open switch} 1860 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MSUMOFF W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l210 lab=EN}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l212 lab=SUM}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MSREFOFF W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l214 lab=EN}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l216 lab=SREF}
+T {PMOS mirror gates to VDD. L = 0.5 um, because a 0.15 um PMOS leaks at ff and 85 C} 1560 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 240 0 0 {name=MVCASOFF W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 210 0 1 {name=l217 lab=VCAS}
+C {devices/lab_pin.sym} 1580 240 0 0 {name=l218 lab=ENB}
+C {devices/lab_pin.sym} 1620 240 0 1 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 240 0 0 {name=MVB4OFF W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 210 0 1 {name=l221 lab=VB4}
+C {devices/lab_pin.sym} 1880 240 0 0 {name=l222 lab=ENB}
+C {devices/lab_pin.sym} 1920 240 0 1 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 1920 270 0 1 {name=l224 lab=VSS}
+T {Vcas and the sink's gate to VSS} 1560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 240 0 0 {name=MREPOFF W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 210 0 1 {name=l225 lab=REP}
+C {devices/lab_pin.sym} 2180 240 0 0 {name=l226 lab=HOLD}
+C {devices/lab_pin.sym} 2220 240 0 1 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l228 lab=VSS}
+T {holds REP under 0.1 V against the replica's mirror until VCAS is up, so M1's gate never runs towards VDD} 2160 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=MHOLDP W=0.42 L=8 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l230 lab=VCAS}
+C {devices/lab_pin.sym} 2220 -300 0 1 {name=l231 lab=VDD}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=l232 lab=HOLD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=MHOLDN W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l233 lab=HOLD}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l234 lab=VCAS}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l236 lab=VSS}
+T {VCAS detector: HOLD falls once VCAS passes about 0.7 V. The 8 um PMOS keeps its current under 1 uA with VCAS up} 2160 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -300 0 0 {name=MINVP W=4 L=0.25 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -330 0 1 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l238 lab=EN}
+C {devices/lab_pin.sym} 2520 -300 0 1 {name=l239 lab=VDD}
+C {devices/lab_pin.sym} 2520 -270 0 1 {name=l240 lab=ENB}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -150 0 0 {name=MINVN W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -180 0 1 {name=l241 lab=ENB}
+C {devices/lab_pin.sym} 2480 -150 0 0 {name=l242 lab=EN}
+C {devices/lab_pin.sym} 2520 -150 0 1 {name=l243 lab=VSS}
+C {devices/lab_pin.sym} 2520 -120 0 1 {name=l244 lab=VSS}
+T {ENB for the pull-downs and the follower's drain switch, whose 1.2 pF gate it moves in under 10 ns} 2460 -370 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 -500 0 0 {name=p11 lab=EN}
+C {devices/iopin.sym} -300 -520 0 0 {name=p12 lab=ENB}

@@ -205,6 +205,82 @@ def compose(title, body, corner):
     return lines
 
 
+# WELL DIODES
+# The kit's parasitic junction cards give rs = 900e-12, which ngspice divides by the
+# area in um2 to about 1e-11 ohm. The internal node it makes holds KCL to only a few
+# microamps, which a node held by 2 kohm shows as a wandering voltage and a power-down
+# current that jumps from step to step. Each card's rs is set to 0 after the load,
+# which leaves the junction's charge and current as the kit models them.
+WELL_DIODE_MODELS = {
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": "diodeint",
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+}
+
+
+def subcircuits(lines):
+    """Body lines of each subcircuit, and the lines outside any, with continuations joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    bodies, top, current = {}, [], None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is None:
+            top.append(line)
+        else:
+            bodies[current].append(line)
+    return bodies, top
+
+
+def well_diode_models(lines):
+    """Model names, as ngspice calls them, of every kit well diode below the top level."""
+    bodies, top = subcircuits(lines)
+    found = []
+
+    def walk(body, path):
+        for line in body:
+            words = [word for word in line.split() if "=" not in word]
+            if not words or words[0][0].lower() != "x":
+                continue
+            cell = words[-1].lower()
+            name = f"{path}{words[0].lower()}"
+            if cell in WELL_DIODE_MODELS:
+                found.append(f"{name}:{WELL_DIODE_MODELS[cell]}")
+            elif cell in bodies:
+                walk(bodies[cell], f"{name}.")
+
+    walk(top, "")
+    return found
+
+
+def load(spice, lines, netlist_text=""):
+    """Loads the circuit and sets every well diode's rs to 0."""
+    spice.load(lines)
+    spice.well_diodes = well_diode_models(lines + netlist_text.splitlines())
+    mend_well_diodes(spice)
+
+
+def reset(spice):
+    """Netlist values back, with the run's mismatch draw, and the well diodes mended again."""
+    spice.command("reset")
+    mend_well_diodes(spice)
+
+
+def mend_well_diodes(spice):
+    for model in spice.well_diodes:
+        spice.command(f"altermod {model} rs=0")
+
+
 # CIRCUIT CONTROL
 
 class Circuit:
@@ -229,12 +305,16 @@ class Circuit:
             self.spice.command(f"alter @{name}[pwl] = [ 0 0 {RAMP:g} {level:g} ]")
 
     def hold_steady(self, bias, cap):
-        """Flat supplies, reference and codes from t = 0, so a transient starts powered up."""
-        levels = {"vsupply": self.vdd, "vsupply_rf": self.vdd, "iref": self.dc_value("iref")}
+        """Flat supplies, reference, enable and codes from t = 0, so a transient starts powered up."""
+        levels = {"vsupply": self.vdd, "vsupply_rf": self.vdd, "vsupply_ref": self.vdd, "ven": self.vdd,
+                  "iref": self.dc_value("iref")}
         levels.update(self.code_levels(bias, cap))
         for name, level in levels.items():
-            self.spice.command(f"alter {name} dc = {level:g}")
-            self.spice.command(f"alter @{name}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+            self.hold(name, level)
+
+    def hold(self, source, level):
+        self.spice.command(f"alter {source} dc = {level:g}")
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
 
     def dc_value(self, source):
         printed = self.spice.command(f"print @{source}[dc]")
@@ -464,20 +544,27 @@ def read_power(results, corner, spice):
     tran = single_tran(results)
     core, _ = settled(tran, "vsupply_rf", HOLD)
     rest, _ = settled(tran, "vsupply", HOLD)
-    return {"power_mw": 1e3 * corner["vdd"] * (core + rest), "icas_ma": 1e3 * core, "ivdd_ma": 1e3 * rest}
+
+    # The reference is counted at the supply, as the chip draws it
+    reference = -settled(tran, "viref", HOLD)[0]
+    return {"power_mw": 1e3 * corner["vdd"] * (core + rest + reference), "icas_ma": 1e3 * core, "ivdd_ma": 1e3 * rest,
+            "iref_ua": 1e6 * reference}
 
 
-def tone_source(line, points_per_cycle=TONE_POINTS):
-    """The deck's vsource as a sampled tone, written into the netlist so that every vertex is a breakpoint."""
+def tone_source(line, windows=((TONE_START, TONE_STOP),), points_per_cycle=TONE_POINTS):
+    """The deck's vsource as a sampled tone in each window, written into the netlist so that every vertex is a breakpoint."""
     words = line.split()
     if words[:3] != ["vsource", "src", "0"]:
         raise BenchError(f"the tone deck's source line is not 'vsource src 0 ...': {line}")
     period = 1 / F0
-    count = int(round((TONE_STOP - TONE_START) / period * points_per_cycle))
-    times = TONE_START + np.arange(1, count + 1) * period / points_per_cycle
-    values = TONE_EMF * np.sin(2 * np.pi * F0 * (times - TONE_START))
-    pairs = " ".join(f"{t:.12g} {v:.6g}" for t, v in zip(times, values))
-    return f"vsource src 0 dc 0 ac 1 pwl(0 0 {TONE_START:.12g} 0 {pairs})"
+    pairs = ["0 0"]
+    for start, stop in windows:
+        count = int(round((stop - start) / period * points_per_cycle))
+        times = start + np.arange(1, count + 1) * period / points_per_cycle
+        values = TONE_EMF * np.sin(2 * np.pi * F0 * (times - start))
+        pairs.append(f"{start:.12g} 0")
+        pairs += [f"{t:.12g} {v:.6g}" for t, v in zip(times, values)]
+    return f"vsource src 0 dc 0 ac 1 pwl({' '.join(pairs)})"
 
 
 def read_tone(results, corner, spice, cycles=32):
@@ -622,7 +709,7 @@ def run(deck, codes=None, log=None):
     print_views(corner)
     control = rename_probes(control, corner)
     spice = open_spice(log)
-    spice.load(compose(title, body, corner))
+    load(spice, compose(title, body, corner), corner["netlist_text"])
     circuit = Circuit(spice, corner["vdd"])
     printed = []
 
@@ -651,7 +738,7 @@ def run(deck, codes=None, log=None):
     else:
         out([f"bias_code = {codes[0]}", f"cap_code = {codes[1]}"])
     if name in TONE_BENCHES:
-        spice.command("reset")
+        reset(spice)
     circuit.hold_codes(*codes)
 
     if name in SWEEPS:

@@ -141,7 +141,7 @@ def run(folder, log):
     bench.print_views(corner)
     _, body, _ = bench.read_deck(DECK)
     spice = bench.open_spice(log)
-    spice.load(bench.compose(TITLE, body, corner))
+    bench.load(spice, bench.compose(TITLE, body, corner), corner["netlist_text"])
     circuit = bench.Circuit(spice, corner["vdd"])
     printed = []
 

@@ -115,6 +115,28 @@ def window_reading(time, current, t_start, t_end):
     return mean, drift
 
 
+def settling_time(time, values, final, tolerance):
+    """First time after which values stay within tolerance of final, relative, crossing interpolated."""
+    time = _vector("time", time, minimum=2)
+    values = _vector("values", values, minimum=2)
+    _same_length(time=time, values=values)
+    _time_axis(time)
+    final = _scalar("final", final)
+    tolerance = _scalar("tolerance", tolerance)
+    if final == 0 or not 0 < tolerance < 1:
+        raise ValueError(f"a final value of {final} with a tolerance of {tolerance} sets no band")
+
+    error = np.abs(values - final) - tolerance * abs(final)
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        raise ValueError("the values start inside the band, so no settling is seen")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise ValueError(f"the values are still outside the band at {time[-1]} s")
+    share = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
 def _time_mean(time, values, t_from, t_to):
     inside = (time > t_from) & (time < t_to)
     edge = np.interp([t_from, t_to], time, values)

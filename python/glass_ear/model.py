@@ -374,7 +374,7 @@ def run(codes=None, log=None, intercept=None):
 
     spice = bench.open_spice(log)
     spice.command(f"osdi {OSDI}")
-    spice.load(bench.compose(title, body, corner))
+    bench.load(spice, bench.compose(title, body, corner), corner["netlist_text"])
     circuit = bench.Circuit(spice, corner["vdd"])
     corner["iref"] = circuit.dc_value("iref")
 
