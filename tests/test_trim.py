@@ -1,11 +1,14 @@
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 from glass_ear.trim import (
+    BANDS,
     TrimError,
     code_bits,
     format_picks,
+    named_band,
     pick_bias,
     pick_cap,
     read_bias,
@@ -146,6 +149,16 @@ def test_bias_empty_text():
 
 # CAP PICKS
 
+def check_cap_pick(pick, code, worst, at_end):
+    assert pick.code == code
+    assert pick.value == worst
+    assert pick.at_end is at_end
+    if at_end:
+        assert f"cap code {code}" in pick.note and "used up" in pick.note
+    else:
+        assert pick.note == ""
+
+
 @pytest.mark.parametrize(
     "name, code, worst, at_end",
     [
@@ -159,12 +172,7 @@ def test_bias_empty_text():
     ],
 )
 def test_cap_pick(name, code, worst, at_end):
-    pick = pick_cap(case(name))
-    assert pick.code == code
-    assert pick.value == worst
-    assert pick.at_end is at_end
-    if at_end:
-        assert f"cap code {code}" in pick.note and "used up" in pick.note
+    check_cap_pick(pick_cap(case(name)), code, worst, at_end)
 
 
 def test_cap_worst_values():
@@ -220,6 +228,149 @@ def test_cap_garbled_line(line):
     lines[12] = line
     with pytest.raises(TrimError, match="garbled line 13"):
         read_cap("\n".join(lines))
+
+
+# BANDS
+
+def test_band_edges():
+    assert BANDS["l1"].low == Decimal("1.565e9") and BANDS["l1"].high == Decimal("1.585e9")
+    assert BANDS["gnss"].low == Decimal("1.559e9") and BANDS["gnss"].high == Decimal("1.610e9")
+    assert named_band() is BANDS["l1"]
+
+
+@pytest.mark.parametrize("band", ["l5", "GNSS", "", None, 1])
+def test_unknown_band_refused(band):
+    with pytest.raises(TrimError, match="band .* is not one of l1, gnss"):
+        pick_cap(case("gnss_edges"), band)
+
+
+# GNSS PICKS
+
+@pytest.mark.parametrize(
+    "name, code, worst, at_end",
+    [
+        ("gnss_edges", 7, -12.0, False),
+        ("gnss_out_of_band", 5, -16.0, False),
+        ("gnss_worst_decides", 9, -15.0, False),
+        ("gnss_worst_decides_mirror", 8, -15.0, False),
+        ("gnss_tie", 7, -14.0, False),
+        ("gnss_top_end", 15, -13.0, True),
+    ],
+)
+def test_gnss_pick(name, code, worst, at_end):
+    check_cap_pick(pick_cap(case(name), "gnss"), code, worst, at_end)
+
+
+def test_gnss_points_on_the_edges_count():
+    sweeps = read_cap(case("gnss_edges"), "gnss")
+    assert sweeps[5].freq[0] == 1.559e9 and sweeps[5].worst_db == -9.0
+    assert sweeps[6].freq[-1] == 1.610e9 and sweeps[6].worst_db == -9.5
+    assert sweeps[7].worst_db == -12.0
+
+
+def test_gnss_worst_values():
+    sweeps = read_cap(case("gnss_worst_decides"), "gnss")
+    assert sweeps[8].worst_db == -11.0
+    assert min(sweeps[8].s11_db) == -32.0
+    assert sweeps[9].worst_db == -15.0
+    assert len(sweeps[0].freq) == 6
+
+
+def test_gnss_worst_inside_the_band_only():
+    sweeps = read_cap(case("gnss_out_of_band"), "gnss")
+    assert sweeps[5].freq[0] == 1.5585e9 and sweeps[5].freq[-1] == 1.6105e9
+    assert sweeps[5].worst_db == -16.0
+    assert sweeps[6].worst_db == -12.0
+
+
+def test_gnss_points_in_any_order():
+    lines = case("gnss_worst_decides_mirror").splitlines()
+    assert pick_cap("\n".join(reversed(lines)), "gnss").code == 8
+
+
+def test_l1_and_gnss_picks_differ():
+    l1 = read_cap(case("split_l1"))
+    gnss = read_cap(case("split_gnss"), "gnss")
+    for code in (8, 9):
+        shared = set(l1[code].freq) & set(gnss[code].freq)
+        assert shared == {1.565e9, 1.575e9, 1.585e9}
+        for freq in shared:
+            assert l1[code].s11_db[l1[code].freq.index(freq)] == gnss[code].s11_db[gnss[code].freq.index(freq)]
+    assert pick_cap(case("split_l1")).code == 8
+    assert pick_cap(case("split_l1")).value == -16.0
+    assert pick_cap(case("split_gnss"), "gnss").code == 9
+    assert pick_cap(case("split_gnss"), "gnss").value == -13.5
+
+
+# GNSS SWEEP ENDS
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("code=9 freq=1.559000e+09", "code=9 freq=1.558000e+09"),
+        ("code=9 freq=1.610000e+09", "code=9 freq=1.611000e+09"),
+    ],
+)
+def test_gnss_end_within_slack_is_taken(old, new):
+    text = case("gnss_edges").replace(old, new)
+    assert pick_cap(text, "gnss").code == 7
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("code=9 freq=1.559000e+09", "code=9 freq=1.557999e+09",
+         r"cap code 9: sweep starts at 1.557999E\+9 Hz, not within 1E\+6 Hz at or below 1.559E\+9 Hz"),
+        ("code=9 freq=1.610000e+09", "code=9 freq=1.611001e+09",
+         r"cap code 9: sweep ends at 1.611001E\+9 Hz, not within 1E\+6 Hz at or above 1.610E\+9 Hz"),
+    ],
+)
+def test_gnss_end_beyond_slack_is_refused(old, new, message):
+    text = case("gnss_edges").replace(old, new)
+    assert text != case("gnss_edges")
+    with pytest.raises(TrimError, match=message):
+        pick_cap(text, "gnss")
+
+
+@pytest.mark.parametrize("name", ["cap_worst_decides", "split_l1", "run_typical"])
+def test_l1_sweep_refused_for_gnss(name):
+    with pytest.raises(TrimError, match=r"cap code 0: sweep starts at 1.565000E\+9 Hz, not within 1E\+6 Hz at or below 1.559E\+9 Hz"):
+        pick_cap(case(name), "gnss")
+
+
+def test_gnss_sweep_stopping_at_l1_refused():
+    lines = [line for line in case("gnss_edges").splitlines() if not any(
+        f"freq={freq}" in line for freq in ("1.597000e+09", "1.610000e+09"))]
+    with pytest.raises(TrimError, match=r"cap code 0: sweep ends at 1.585000E\+9 Hz, not within 1E\+6 Hz at or above 1.610E\+9 Hz"):
+        pick_cap("\n".join(lines), "gnss")
+
+
+def test_gnss_sweep_refused_for_l1():
+    with pytest.raises(TrimError, match=r"cap code 0: sweep starts at 1.559000E\+9 Hz, not within 1E\+6 Hz at or below 1.565E\+9 Hz"):
+        pick_cap(case("gnss_edges"))
+
+
+# GNSS FAULTS
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("gnss_short_start", r"cap code 4: sweep starts at 1.560000E\+9 Hz"),
+        ("gnss_short_end", r"cap code 11: sweep ends at 1.609000E\+9 Hz"),
+        ("gnss_missing", r"cap code 3: missing reading"),
+        ("gnss_garbled", r"cap code 2: garbled line 18"),
+        ("gnss_guard", r"cap code 5: S11 at 1.610000e\+09 Hz is the guard value"),
+        ("gnss_failed", r"cap code 12: reading failed"),
+    ],
+)
+def test_gnss_fault(name, message):
+    with pytest.raises(TrimError, match=message):
+        pick_cap(case(name), "gnss")
+
+
+def test_gnss_empty_text():
+    with pytest.raises(TrimError, match=r"cap code 0, 1, .*, 15: missing reading"):
+        read_cap("no readings here\n", "gnss")
 
 
 # WHOLE RUN

@@ -11,7 +11,6 @@ from glass_ear.ngspice import Ngspice, NgspiceError
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = 1.57542e9
-BAND = (float(trim.BAND_LOW), float(trim.BAND_HIGH))
 BOLTZMANN = 1.380649e-23
 
 # Gate settling is R_B (C_DC + Ct + Cpad), about 0.41 us with the 20 pF block.
@@ -34,6 +33,14 @@ TONE_POINTS = 20
 
 class BenchError(RuntimeError):
     pass
+
+
+def band_edges(name=trim.DEFAULT_BAND):
+    edges = trim.named_band(name)
+    return float(edges.low), float(edges.high)  # Hz
+
+
+BAND = band_edges()
 
 
 # DECK

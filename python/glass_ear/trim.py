@@ -5,8 +5,6 @@ from decimal import Decimal, InvalidOperation
 CODES = range(16)
 ICAS_TARGET = 2.5e-3  # A
 DRIFT_LIMIT = Decimal("0.001")
-BAND_LOW = Decimal("1.565e9")  # Hz
-BAND_HIGH = Decimal("1.585e9")  # Hz
 EDGE_SLACK = Decimal("1e6")  # Hz
 MIN_POINTS = 3
 
@@ -30,6 +28,27 @@ class TrimError(ValueError):
     pass
 
 
+# BANDS
+
+@dataclass(frozen=True)
+class Band:
+    low: Decimal  # Hz
+    high: Decimal  # Hz
+
+
+BANDS = {
+    "l1": Band(Decimal("1.565e9"), Decimal("1.585e9")),
+    "gnss": Band(Decimal("1.559e9"), Decimal("1.610e9")),  # BeiDou B1I to GLONASS G1
+}
+DEFAULT_BAND = "l1"
+
+
+def named_band(name=DEFAULT_BAND):
+    if not isinstance(name, str) or name not in BANDS:
+        raise TrimError(f"band {name!r} is not one of {', '.join(BANDS)}")
+    return BANDS[name]
+
+
 # Readings keep the printed decimals beside their floats, so that ties and stale
 # values are judged to the last printed digit and not after binary rounding.
 
@@ -46,7 +65,7 @@ class CapSweep:
     code: int
     freq: tuple  # Hz, ascending
     s11_db: tuple
-    worst_db: float  # highest S11 from BAND_LOW to BAND_HIGH
+    worst_db: float  # highest S11 inside the band
     worst_printed: Decimal = field(repr=False)
 
 
@@ -130,7 +149,8 @@ def read_bias(text):
 
 # CAP TABLE
 
-def read_cap(text):
+def read_cap(text, band=DEFAULT_BAND):
+    edges = named_band(band)
     points = {}
     for number, line in _lines(text, CAP_PREFIX):
         match = CAP_LINE.fullmatch(line)
@@ -161,13 +181,13 @@ def read_cap(text):
         s11 = tuple(points[code][f] for f in freq)
         if len(freq) < MIN_POINTS:
             raise TrimError(f"cap code {code}: {len(freq)} frequency points, fewer than {MIN_POINTS}")
-        if not BAND_LOW - EDGE_SLACK <= freq[0] <= BAND_LOW:
-            raise TrimError(f"cap code {code}: sweep starts at {freq[0]} Hz, not within {EDGE_SLACK} Hz at or below {BAND_LOW} Hz")
-        if not BAND_HIGH <= freq[-1] <= BAND_HIGH + EDGE_SLACK:
-            raise TrimError(f"cap code {code}: sweep ends at {freq[-1]} Hz, not within {EDGE_SLACK} Hz at or above {BAND_HIGH} Hz")
-        in_band = [value for f, value in zip(freq, s11) if BAND_LOW <= f <= BAND_HIGH]
+        if not edges.low - EDGE_SLACK <= freq[0] <= edges.low:
+            raise TrimError(f"cap code {code}: sweep starts at {freq[0]} Hz, not within {EDGE_SLACK} Hz at or below {edges.low} Hz")
+        if not edges.high <= freq[-1] <= edges.high + EDGE_SLACK:
+            raise TrimError(f"cap code {code}: sweep ends at {freq[-1]} Hz, not within {EDGE_SLACK} Hz at or above {edges.high} Hz")
+        in_band = [value for f, value in zip(freq, s11) if edges.low <= f <= edges.high]
         if not in_band:
-            raise TrimError(f"cap code {code}: no frequency point from {BAND_LOW} to {BAND_HIGH} Hz")
+            raise TrimError(f"cap code {code}: no frequency point from {edges.low} to {edges.high} Hz")
         worst = max(in_band)
         sweeps[code] = CapSweep(code, tuple(map(float, freq)), tuple(map(float, s11)), float(worst), worst)
     return sweeps
@@ -201,8 +221,8 @@ def pick_bias(text, target=ICAS_TARGET):
     return _pick("bias", best, readings[best].icas)
 
 
-def pick_cap(text):
-    sweeps = read_cap(text)
+def pick_cap(text, band=DEFAULT_BAND):
+    sweeps = read_cap(text, band)
     best = min(CODES, key=lambda code: (sweeps[code].worst_printed, code))
     return _pick("cap", best, sweeps[best].worst_db)
 
