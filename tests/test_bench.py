@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from glass_ear import bench
+from glass_ear import bench, trim
 
 CORNER = {"name": "hot", "vdd": 1.62, "temp": 85.0, "lines": [".include header.spice"]}
 
@@ -207,6 +207,99 @@ def test_vector_names():
     assert bench.need(vectors, "i(vsupply_rf)") is vectors["vsupply_rf#branch"]
     with pytest.raises(bench.BenchError):
         bench.need(vectors, "v(missing)")
+
+
+def gnss_results(freq, zin, gain, nf):
+    """Noise and ac plots of a deck whose NF, RFIN-to-OUT gain and input impedance are known at each point."""
+    ac = matched_sweep(zin, freq)
+    ac["rfin"] = np.full(freq.size, 0.1, dtype=complex)
+    ac["out"] = 0.1 * np.asarray(gain, dtype=complex)
+    source_psd = 4 * bench.BOLTZMANN * 290 * 50 * np.abs(ac["out"]) ** 2
+    noise = {"frequency": freq.copy(), "onoise_spectrum": np.sqrt(source_psd * 10 ** (np.asarray(nf) / 10))}
+    return [noise, ac]
+
+
+def test_gnss_readout_known_figures():
+    freq = np.linspace(1.559e9, 1.610e9, 5)
+    zin = np.array([150, 100, 55, 100, 100], dtype=complex)
+    figures = bench.read_gnss(gnss_results(freq, zin, [8, 7, 6, 5, 4], [1.5, 1.2, 1.1, 1.3, 1.9]), CORNER, None)
+    assert figures["gnss_s11_db"] == pytest.approx(20 * math.log10(100 / 200))
+    assert figures["gnss_gain_db"] == pytest.approx(20 * math.log10(4))
+    assert figures["gnss_nf_db"] == pytest.approx(1.9)
+
+
+def test_gnss_readout_worst_in_both_orders():
+    freq = np.linspace(1.559e9, 1.610e9, 3)
+    for zin, gain, nf in (([55, 60, 100], [7, 6, 5], [1.0, 1.2, 2.0]), ([100, 60, 55], [5, 6, 7], [2.0, 1.2, 1.0])):
+        figures = bench.read_gnss(gnss_results(freq, np.array(zin, dtype=complex), gain, nf), CORNER, None)
+        assert figures["gnss_s11_db"] == pytest.approx(20 * math.log10(1 / 3))
+        assert figures["gnss_gain_db"] == pytest.approx(20 * math.log10(5))
+        assert figures["gnss_nf_db"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("low, high", [(1.565e9, 1.585e9), (1.559e9, 1.585e9), (1.565e9, 1.610e9)])
+def test_gnss_readout_needs_the_whole_band(low, high):
+    freq = np.linspace(low, high, 3)
+    with pytest.raises(ValueError, match="does not cover the band"):
+        bench.read_gnss(gnss_results(freq, np.full(3, 55, dtype=complex), [6, 6, 6], [1.2, 1.2, 1.2]), CORNER, None)
+
+
+def test_gnss_readout_needs_matching_noise_points():
+    freq = np.linspace(1.559e9, 1.610e9, 3)
+    results = gnss_results(freq, np.full(3, 55, dtype=complex), [6, 6, 6], [1.2, 1.2, 1.2])
+    results[0]["frequency"] = np.linspace(1.565e9, 1.585e9, 3)
+    with pytest.raises(bench.BenchError, match="different frequencies"):
+        bench.read_gnss(results, CORNER, None)
+    with pytest.raises(bench.BenchError, match="one noise and one ac"):
+        bench.read_gnss(results[1:], CORNER, None)
+
+
+def test_nf_readout_single_point():
+    freq = np.array([1.57542e9])
+    figures = bench.read_nf(gnss_results(freq, np.array([55], dtype=complex), [6], [1.48]), CORNER, None)
+    assert figures["nf_db"] == pytest.approx(1.48)
+
+
+# CAP SWEEP
+
+class SweptCircuit:
+    """Answers each ac command with a sweep over the points it names, a 55 ohm load at every cap code."""
+
+    def __init__(self):
+        self.commands = []
+
+    def hold_codes(self, bias, cap):
+        self.commands.append(("hold", bias, cap))
+
+    def analysis(self, line):
+        self.commands.append(line)
+        words = line.split()
+        freq = np.linspace(float(words[3]), float(words[4]), int(words[2]))
+        return {"ac1": matched_sweep(np.full(freq.size, 55, dtype=complex), freq)}
+
+
+@pytest.mark.parametrize("band, command, step", [("l1", "ac lin 5 1.565e+09 1.585e+09", 5e6),
+                                                 ("gnss", "ac lin 18 1.559e+09 1.61e+09", 3e6)])
+def test_cap_sweep_over_each_band(band, command, step):
+    circuit = SweptCircuit()
+    lines = bench.cap_sweep(circuit, 7, band)
+    assert circuit.commands[:2] == [("hold", 7, 0), command]
+    sweeps = trim.read_cap("\n".join(lines), band)
+    assert np.allclose(np.diff(sweeps[0].freq), step)
+    assert trim.pick_cap("\n".join(lines), band).code == 0
+
+
+def test_cap_sweep_default_is_l1():
+    circuit = SweptCircuit()
+    bench.cap_sweep(circuit, 7)
+    assert circuit.commands[1] == "ac lin 5 1.565e+09 1.585e+09"
+    assert bench.BAND == (1.565e9, 1.585e9)
+    assert bench.band_edges("gnss") == (1.559e9, 1.610e9)
+
+
+def test_cap_sweep_refuses_unknown_band():
+    with pytest.raises(trim.TrimError, match="band 'l2'"):
+        bench.cap_sweep(SweptCircuit(), 7, "l2")
 
 
 # STEADY HOLD

@@ -21,7 +21,9 @@ FIRST_HOLD = 12e-6
 HOLD = 3.5e-6
 EDGE = 1e-9
 WALK_STEP = 20e-9  # the readings moved under 3 ppm from 10 ns steps, in 60 % of the time
-CAP_POINTS = 5  # across the band, ends included
+# Cap sweep points across each band, ends included. The gnss band is 51 MHz wide,
+# and 18 points put them 3 MHz apart on whole MHz, no coarser than the L1 sweep's 5 MHz.
+CAP_POINTS = {"l1": 5, "gnss": 18}
 ANALYSES = ("op", "ac", "noise", "tran", "dc", "sp")
 
 # -40 dBm available from 50 ohm is 6.325 mV of source EMF amplitude
@@ -347,16 +349,18 @@ def bias_walk(circuit):
             for code, reading in readings.items()]
 
 
-def cap_sweep(circuit, bias_code, points=CAP_POINTS):
+def cap_sweep(circuit, bias_code, band=trim.DEFAULT_BAND, points=None):
+    low, high = band_edges(band)
+    points = CAP_POINTS[band] if points is None else points
     lines = []
     for code in trim.CODES:
         circuit.hold_codes(bias_code, code)
 
         # Each point starts at the guard value and is replaced by its measurement
-        freqs = np.linspace(BAND[0], BAND[1], points)
+        freqs = np.linspace(low, high, points)
         readings = [float(trim.GUARD_S11_DB)] * points
         try:
-            results = circuit.analysis(f"ac lin {points} {BAND[0]:g} {BAND[1]:g}")
+            results = circuit.analysis(f"ac lin {points} {low:g} {high:g}")
             vectors = only(results, "ac")
             s11 = 2 * need(vectors, "v(port)") / need(vectors, "v(src)") - 1
             swept = np.real(need(vectors, "frequency"))
@@ -371,14 +375,18 @@ def cap_sweep(circuit, bias_code, points=CAP_POINTS):
     return lines
 
 
-def run_trim(circuit, out):
+def trim_cap(circuit, out, bias_code, band=trim.DEFAULT_BAND):
+    cap_lines = cap_sweep(circuit, bias_code, band)
+    out(cap_lines)
+    return trim.pick_cap("\n".join(cap_lines), band)
+
+
+def run_trim(circuit, out, band=trim.DEFAULT_BAND):
     circuit.hold_codes(0, 8)
     bias_lines = bias_walk(circuit)
     out(bias_lines)
     bias_pick = trim.pick_bias("\n".join(bias_lines))
-    cap_lines = cap_sweep(circuit, bias_pick.code)
-    out(cap_lines)
-    cap_pick = trim.pick_cap("\n".join(cap_lines))
+    cap_pick = trim_cap(circuit, out, bias_pick.code, band)
     out(trim.format_picks(bias_pick, cap_pick))
     circuit.hold_codes(bias_pick.code, cap_pick.code)
     return bias_pick, cap_pick
@@ -386,14 +394,25 @@ def run_trim(circuit, out):
 
 # READOUTS
 
-def read_nf(results, corner, spice):
+def noise_figures(results):
+    """The ac sweep and the NF at each of its points, from a noise run over the same points."""
     noise = [vectors for vectors in results if "onoise_spectrum" in vectors]
     ac = [vectors for vectors in results if "out" in vectors and "frequency" in vectors]
     if len(noise) != 1 or len(ac) != 1:
-        raise BenchError("the nf deck needs one noise and one ac analysis at f0")
-    psd = float(np.real(noise[0]["onoise_spectrum"][0])) ** 2
-    gain = abs(need(ac[0], "v(out)")[0] / need(ac[0], "v(src)")[0])
-    return {"nf_db": measure.nf_from_gain(psd, gain)}
+        raise BenchError("the deck needs one noise and one ac analysis")
+    noise, ac = noise[0], ac[0]
+    freq = np.real(need(ac, "frequency"))
+    noise_freq = np.real(need(noise, "frequency"))
+    if noise_freq.shape != freq.shape or not np.allclose(noise_freq, freq, rtol=1e-9, atol=0):
+        raise BenchError("the noise and ac analyses run over different frequencies")
+    psd = np.real(need(noise, "onoise_spectrum")) ** 2
+    gain = np.abs(need(ac, "v(out)") / need(ac, "v(src)"))
+    return ac, measure.nf_from_gain(psd, gain)
+
+
+def read_nf(results, corner, spice):
+    _, nf = noise_figures(results)
+    return {"nf_db": float(nf[0])}
 
 
 def read_gain(results, corner, spice):
@@ -418,6 +437,17 @@ def read_s11(results, corner, spice):
     s11 = input_reflection(ac)
     values = [measure.db20(abs(value)) for value in s11]
     return {"s11_db": measure.worst_in_band(np.real(need(ac, "frequency")), values, *BAND)}
+
+
+def read_gnss(results, corner, spice):
+    ac, nf = noise_figures(results)
+    freq = np.real(need(ac, "frequency"))
+    band = band_edges("gnss")
+    s11 = measure.db20(np.abs(input_reflection(ac)))
+    gain = measure.db20(np.abs(need(ac, "v(out)") / need(ac, "v(rfin)")))
+    return {"gnss_s11_db": measure.worst_in_band(freq, s11, *band),
+            "gnss_gain_db": -measure.worst_in_band(freq, -gain, *band),
+            "gnss_nf_db": measure.worst_in_band(freq, nf, *band)}
 
 
 def read_kstab(results, corner, spice):
@@ -506,6 +536,7 @@ def read_tone(results, corner, spice, cycles=32):
 
 TONE_BENCHES = ("tone",)
 PORT_BENCHES = ("kstab",)
+BAND_BENCHES = {"gnss": "gnss"}  # bench and the band whose cap code it holds
 PORT_RESISTOR = "rport2"
 
 
@@ -613,7 +644,7 @@ def two_tone(spice, circuit, codes, out, returns=TWO_TONE_RETURNS_V, step=TWO_TO
 
 SWEEPS = {"compression": compression_sweep, "two_tone": two_tone}
 READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kstab,
-            "bias": read_bias, "power": read_power, "tone": read_tone}
+            "bias": read_bias, "power": read_power, "tone": read_tone, "gnss": read_gnss}
 
 
 # MAIN
@@ -653,6 +684,13 @@ def run(deck, codes=None, log=None):
         codes = (bias_pick.code, cap_pick.code)
         if name in PORT_BENCHES:
             spice.command(f"alter {PORT_RESISTOR} = 50")
+        if name in BAND_BENCHES:
+            band = BAND_BENCHES[name]
+            band_pick = trim_cap(circuit, out, bias_pick.code, band)
+            out([f"cap_code_{trim.DEFAULT_BAND} = {cap_pick.code}", f"cap_code_{band} = {band_pick.code}"])
+            if band_pick.at_end:
+                out([f"trim note: {band_pick.note}"])
+            codes = (bias_pick.code, band_pick.code)
         if name not in ("bias", "power", "tone"):
             out([f"icas_quiescent_ma = {bias_pick.value * 1e3:.5g}"])
     else:
