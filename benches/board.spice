@@ -24,8 +24,8 @@ xbond_vss vss 0 inductor l=0.2n q=40
 * viref reads the current into the pin.
 vsupply_ref supply_ref 0 dc {vdd} pwl(0 0 1u {vdd})
 iref ref_gate 0 dc {iref} pwl(0 0 1u {iref})
-xref_in ref_gate ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1
-xref_out iref_pad ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1
+xref_in ref_gate ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1
+xref_out iref_pad ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1
 viref iref_pad iref_bond dc 0
 xbond_iref iref_bond iref inductor l=1n q=40
 

@@ -138,8 +138,8 @@ def run(codes=None, log=None):
         tag = "gnd" if mixer_return == 0 else "1v"
         out([f"pd_reading return_v={mixer_return:g} " + " ".join(
             f"{source}_na={1e9 * value:.4f}" for source, value in currents.items())])
-        figures[f"pd_current_{tag}_ua"] = 1e6 * sum(abs(value) for value in currents.values())
-    figures["pd_current_ua"] = max(figures["pd_current_gnd_ua"], figures["pd_current_1v_ua"])
+        figures[f"pd_current_{tag}_na"] = 1e9 * sum(abs(value) for value in currents.values())
+    figures["pd_current_na"] = max(figures["pd_current_gnd_na"], figures["pd_current_1v_na"])
 
     wake, probes = wake_figures(wake_run(circuit, codes))
     out(probes)
