@@ -7,7 +7,8 @@ DRAWN := cascode capbank bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
-CROSSINGS := ss_cold_rc_low ff_hot_low_vdd tt_rc_low tt_rc_high
+CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_high_vdd tt_rc_low tt_rc_high
+CROSSING_BENCHES := bias tone capbank power_down
 CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 INTERCEPT_CORNERS := ss_hot ss_cold ff_cold
 export PYTHONPATH := $(CURDIR)/python
@@ -90,16 +91,18 @@ times:
 $(BENCHES:%=bench-%): bench-%: extract
 	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,3
 
-# the crossing runs, outside CI: bias, tone and the bank at each condition of benches/crossings.toml
-crossings: netlists layout
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in bias tone capbank; do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	      >build/crossings/$$corner.$$bench.txt 2>&1 || { cat build/crossings/$$corner.$$bench.txt; exit 1; }; \
-	    grep "^$$bench $$corner" build/crossings/$$corner.$$bench.txt || { echo "no figures from $$bench at $$corner"; exit 1; }; \
-	  done; \
-	done
+# the crossing runs, outside CI: each bench of CROSSING_BENCHES at each condition of
+# benches/crossings.toml; make -j4 crossings runs them side by side
+crossings: $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner).%.txt))
+	@cat $^ | grep -E "^($(subst $(eval) ,|,$(CROSSING_BENCHES))) "
+
+build/crossings/%.txt: netlists layout
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) --samples 0 \
+	  --out build/crossings/$* >$@.log 2>&1 || { cat $@.log; exit 1; }
+	@grep -q "^$(lastword $(subst ., ,$*)) $(firstword $(subst ., ,$*)):" $@.log \
+	  || { echo "no figures from $(lastword $(subst ., ,$*)) at $(firstword $(subst ., ,$*))"; exit 1; }
+	mv $@.log $@
 
 # the intercepts at the corners where sign-off runs no compression sweep, outside CI;
 # make -j3 intercepts runs the three corners side by side
@@ -127,6 +130,11 @@ plots: extract model doc/plots/core_layout.png
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 --out build/curves/$$bench \
 	    >build/curves/$$bench.txt 2>&1 || { cat build/curves/$$bench.txt; exit 1; }; \
 	done
+	@for corner in $(CURVE_CORNERS); do \
+	  signoff sim signoff/lna.toml power_down --corner $$corner --samples 0 --out build/curves/power_down_$$corner \
+	    >build/curves/power_down_$$corner.txt 2>&1 || { cat build/curves/power_down_$$corner.txt; exit 1; }; \
+	done
+	$(PYTHON) -m glass_ear.wake_plot $(foreach corner,$(CURVE_CORNERS),build/curves/power_down_$(corner)/spec/power_down/$(corner)/wake.json)
 	$(PYTHON) -m glass_ear.plots $(foreach corner,$(CURVE_CORNERS),build/curves/$(corner)/spec/curves/$(corner)/curves.json) \
 	  --model-log build/curves/model/spec/model/tt/command.log --two-tone-log build/curves/two_tone/spec/two_tone/tt/command.log \
 	  --compression-log build/curves/compression.txt

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -95,6 +96,11 @@ def wake_figures(tran):
         at = EN_RISE + delay
         probes.append(f"wake_probe t_us={1e6 * delay:g} gate_v={np.interp(at, time, gate):.4f} "
                       f"icas_ma={1e3 * np.interp(at, time, current):.4f}")
+    grid = np.arange(EN_RISE - 0.5e-6, settled_start, STEP)
+    record = {"time_us": list(1e6 * (grid - EN_RISE)), "gate_v": list(np.interp(grid, time, gate)),
+              "icas_ma": list(1e3 * np.interp(grid, time, current)), "settled_ma": 1e3 * settled,
+              "wake_us": 1e6 * wake, "tolerance": SETTLE_TOLERANCE,
+              "tone_windows_us": [[1e6 * (start - EN_RISE), 1e6 * (stop - EN_RISE)] for start, stop in windows()]}
     figures = {
         "wake_us": 1e6 * wake,
         "wake_gain_db": measure.db20(out_wake) - measure.db20(out_settled),
@@ -102,12 +108,12 @@ def wake_figures(tran):
         "settled_tone_gain_db": measure.tone_gain_db(out_settled, gate_settled),
         "icas_settled_ma": 1e3 * settled,
     }
-    return figures, probes
+    return figures, probes, record
 
 
 # MAIN
 
-def run(codes=None, log=None):
+def run(codes=None, log=None, folder=None):
     title, body, control = bench.read_deck(DECK)
     body = [bench.tone_source(line, windows()) if line.startswith("vsource") else line for line in body]
     corner = bench.corner_from_environment()
@@ -141,8 +147,11 @@ def run(codes=None, log=None):
         figures[f"pd_current_{tag}_na"] = 1e9 * sum(abs(value) for value in currents.values())
     figures["pd_current_na"] = max(figures["pd_current_gnd_na"], figures["pd_current_1v_na"])
 
-    wake, probes = wake_figures(wake_run(circuit, codes))
+    wake, probes, record = wake_figures(wake_run(circuit, codes))
     out(probes)
+    if folder is not None:
+        record.update(corner=corner["name"], views=corner["views"], bias_code=codes[0], cap_code=codes[1])
+        (Path(folder) / "wake.json").write_text(json.dumps(record))
     figures.update(wake)
     out([f"{key} = {value:.6g}" for key, value in figures.items()])
     return figures
@@ -157,7 +166,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         with open(folder / "ngspice.log", "w") as log:
-            run(codes, log)
+            run(codes, log, folder)
     except (BenchError, NgspiceError, trim.TrimError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -183,3 +183,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: with the sampled tone at 10 points a cycle, the tone bench took 27 s against 46 s, but the tone gain read 17.286 dB against 17.357 dB at 20 points (by hand at tt, codes 7 and 3, extracted core).
 - Cause: the straight segments between samples carry less of the fundamental and more harmonics at 10 points, and the gain from RFIN to OUT did not cancel it.
 - Fix: none. The tone stays at 20 points a cycle, so the 24 tone runs still take the largest share of the lna configuration's processor time.
+
+## Power-down current jumping by microamps with the load returned to 1 V
+- Seen: with EN low and the mixer load returned to 1 V, the current from VDD jumped between -7.6 and +6.2 uA from one step to the next, the transient's step collapsed to under 0.1 ns, and OUT wandered by 21 mV. With the load returned to 0 V the same run read 0.35 nA, flat (by hand at tt, codes 7 and 11, schematic views).
+- Cause: the kit's cards for the p-well to deep n-well and deep n-well to substrate junctions give rs = 900e-12, which ngspice divides by the area in um2 to about 1e-11 ohm. The internal node it makes holds KCL to a few microamps only. With the amplifier on, OUT is held by M3 and the error is lost in 3 mA. In power-down OUT hangs on the 2 kohm load alone, and the diode alone with that load sat 7 mV below the return at the operating point.
+- Fix: every transistor run sets rs = 0 on each well diode's card after the load and after each reset (`altermod`), which keeps the junction's charge and current as the kit gives them. The same run then read 0.48 nA, flat, with the 1 V return.
+
+## IREF series switch saturating at ss and -40 C
+- Seen: the board's reference delivered 16.3 uA at ss_cold, against the corner's 18 uA, and the trim picked bias code 15, the top of its range (schematic views, `signoff sim` at ss_cold on a configuration without layouts).
+- Cause: the series switch's source sits at REF, 0.69 V up, so with body effect its gate had only about 0.9 V of drive at 1.62 V. At 2 um it saturated near 16 uA, the pin rose to 1.42 V, and the reference's PMOS mirror, then 20 x 4 um with 1.44 V across its diode, left saturation.
+- Fix: the switch is 10 um wide, and the board's reference is 80 x 4 um. At ss_cold the pin then sits at 0.71 V and the reference gives 17.94 uA, and the trim picks code 12 as before.
