@@ -54,6 +54,20 @@ def off_currents(circuit, codes, mixer_return):
     return currents
 
 
+def off_figures(readings):
+    """The off current of each load return in nA, each supply's counted whichever way it flows, and the worse."""
+    if set(readings) != set(RETURNS_V):
+        raise BenchError(f"power-down readings for returns {sorted(readings)}, not {list(RETURNS_V)}")
+    figures = {}
+    for mixer_return, currents in readings.items():
+        if set(currents) != set(PD_SOURCES):
+            raise BenchError(f"power-down reading at {mixer_return:g} V lacks {set(PD_SOURCES) - set(currents)}")
+        tag = "gnd" if mixer_return == 0 else "1v"
+        figures[f"pd_current_{tag}_na"] = 1e9 * sum(abs(value) for value in currents.values())
+    figures["pd_current_na"] = max(figures.values())
+    return figures
+
+
 # WAKE-UP
 
 def wake_run(circuit, codes):
@@ -74,13 +88,14 @@ def wake_figures(tran):
     if time[-1] < settled_stop - 1e-12:
         raise BenchError("the wake run stops before its settled window ends")
 
-    settled, drift = measure.window_reading(time, current, settled_start - SETTLED_SPAN, settled_start)
+    quiet_end = settled_start - TONE_RECOVERY
+    settled, drift = measure.window_reading(time, current, quiet_end - SETTLED_SPAN, quiet_end)
     if drift > float(trim.DRIFT_LIMIT):
         raise BenchError(f"the cascode current still drifts by {drift:.2e} before the settled window")
 
     # The tone's own rectified current is no part of the wake-up, so each window
     # and a short recovery after it are left out of the settling
-    quiet = (time >= EN_RISE) & (time <= settled_start)
+    quiet = (time >= EN_RISE) & (time <= quiet_end)
     for start, stop in windows():
         quiet &= ~((time >= start) & (time <= stop + TONE_RECOVERY))
     wake = measure.settling_time(time[quiet], current[quiet], settled, SETTLE_TOLERANCE) - EN_RISE
@@ -138,14 +153,12 @@ def run(codes=None, log=None, folder=None):
     for line in control:
         spice.command(line)
 
-    figures = {}
+    readings = {}
     for mixer_return in RETURNS_V:
-        currents = off_currents(circuit, codes, mixer_return)
-        tag = "gnd" if mixer_return == 0 else "1v"
+        readings[mixer_return] = off_currents(circuit, codes, mixer_return)
         out([f"pd_reading return_v={mixer_return:g} " + " ".join(
-            f"{source}_na={1e9 * value:.4f}" for source, value in currents.items())])
-        figures[f"pd_current_{tag}_na"] = 1e9 * sum(abs(value) for value in currents.values())
-    figures["pd_current_na"] = max(figures["pd_current_gnd_na"], figures["pd_current_1v_na"])
+            f"{source}_na={1e9 * value:.4f}" for source, value in readings[mixer_return].items())])
+    figures = off_figures(readings)
 
     wake, probes, record = wake_figures(wake_run(circuit, codes))
     out(probes)
