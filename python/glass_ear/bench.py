@@ -810,23 +810,30 @@ def run(deck, codes=None, log=None):
     return figures
 
 
+def parse_codes(text):
+    """BIAS,CAP from the command line, or None for the trim."""
+    return tuple(int(value) for value in text.split(",")) if text else None
+
+
+def run_logged(name, action):
+    """Runs action(log, folder) in the run's folder, with a non-zero exit for any failed simulation or reading."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            action(log, folder)
+    except (BenchError, NgspiceError, trim.TrimError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.bench")
     parser.add_argument("deck")
     parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
     args = parser.parse_args(argv)
-    codes = None
-    if args.codes:
-        codes = tuple(int(value) for value in args.codes.split(","))
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench"))
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(folder / "ngspice.log", "w") as log:
-            run(args.deck, codes, log)
-    except (BenchError, NgspiceError, trim.TrimError, ValueError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_logged("bench", lambda log, folder: run(args.deck, parse_codes(args.codes), log))
 
 
 if __name__ == "__main__":

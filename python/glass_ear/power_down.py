@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,6 @@ import numpy as np
 
 from glass_ear import bench, measure, trim
 from glass_ear.bench import BenchError, need, only, supply_current
-from glass_ear.ngspice import NgspiceError
 
 DECK = bench.ROOT / "benches" / "power_down.sp"
 RETURNS_V = (0.0, 1.0)
@@ -174,16 +172,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.power_down")
     parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
     args = parser.parse_args(argv)
-    codes = tuple(int(value) for value in args.codes.split(",")) if args.codes else None
-    folder = Path(os.environ.get("SIGNOFF_DIR", bench.ROOT / "build" / "power_down"))
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        with open(folder / "ngspice.log", "w") as log:
-            run(codes, log, folder)
-    except (BenchError, NgspiceError, trim.TrimError, ValueError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.run_logged("power_down", lambda log, folder: run(bench.parse_codes(args.codes), log, folder))
 
 
 if __name__ == "__main__":
