@@ -4,7 +4,7 @@
 .subckt lna RFIN OUT IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
 
 * AMPLIFIER
-nlna RFIN OUT VSS glass_ear_lna_fit
+nlna RFIN OUT EN VSS glass_ear_lna_fit
 .model glass_ear_lna_fit glass_ear_lna
 + cg0={lna_cg0} ct={lna_ct} ls={lna_ls} rls={lna_rls}
 + gm={lna_gm} c3r={lna_c3r} c3i={lna_c3i} f0={lna_f0} sid={lna_sid}

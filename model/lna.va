@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module glass_ear_lna(rfin, out, vss);
-    inout rfin, out, vss;
-    electrical rfin, out, vss;
+module glass_ear_lna(rfin, out, en, vss);
+    inout rfin, out, en, vss;
+    electrical rfin, out, en, vss;
     electrical s, d;
 
     // INPUT
@@ -33,17 +33,26 @@ module glass_ear_lna(rfin, out, vss);
     parameter real c3i = 0;                       // 1/V^2 of the drain's swing
     parameter real f0 = 1.57542e9 from (0:inf);   // Hz
 
+    // ENABLE
+    parameter real en_mid = 0.9;                  // V
+    parameter real en_width = 25e-3 from (0:inf); // V
+
     branch (rfin, s) gs;
     branch (s, vss) deg;
     branch (d, s) channel;
     branch (d, vss) coil, shunt;
     branch (out, vss) load;
 
-    real vgs, vd, q, envelope, kt4;
+    real on, vgs, vd, q, envelope, kt4;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
         vgs = V(gs);
+
+        // ENABLE
+        // The tanh is exactly 1 in double above 1.37 V and exactly 0 below 0.42 V, so with EN
+        // at any corner's VDD the model is the ungated one, and with EN low it has no gain.
+        on = 0.5 * (1 + tanh((V(en, vss) - en_mid) / en_width));
 
         // INPUT, Zin = s Ls + 1/(s Ct) + omega_T Ls with omega_T = gm/Ct
         I(rfin, vss) <+ cg0 * ddt(V(rfin, vss));
@@ -52,8 +61,8 @@ module glass_ear_lna(rfin, out, vss);
         V(deg) <+ white_noise(kt4 * rls, "rls");
 
         // DRAIN CURRENT, Gm = gm vgs/V(rfin) = omega_T/(s Zin) with cg0 = 0
-        I(channel) <+ gm * vgs;
-        I(channel) <+ white_noise(sid, "sid");
+        I(channel) <+ on * gm * vgs;
+        I(channel) <+ white_noise(on * sid, "sid");
 
         // TANK
         V(coil) <+ rld * I(coil) + ld * ddt(I(coil));
@@ -70,6 +79,6 @@ module glass_ear_lna(rfin, out, vss);
         vd = V(d, vss);
         q = -ddt(vd) / (`M_TWO_PI * f0);
         envelope = vd * vd + q * q;
-        I(load) <+ (V(load) - vout - af * (vd + envelope * (c3r * vd - c3i * q))) / ro + co * ddt(V(load));
+        I(load) <+ (V(load) - vout - on * af * (vd + envelope * (c3r * vd - c3i * q))) / ro + co * ddt(V(load));
     end
 endmodule
