@@ -89,15 +89,20 @@ def test_follower_with_no_output_resistance_fails():
 
 def test_model_lines_swap_the_top_level():
     body = [".param temp_c=27", ".subckt lna RFIN OUT", "m1 a b c d nfet", ".ends lna", "xdut rfin out lna"]
-    corner = {"temp": 85.0, "vdd": 1.62, "iref": 18e-6}
+    corner = {"temp": 85.0, "vdd": 1.62, "iref": 18e-6, "lines": [".lib kit.lib.spice ss", ".param vdd=1.8"]}
     lines = model.model_lines("* title", body, corner, {"gm": 0.03})
     assert "m1 a b c d nfet" not in lines
-    assert any(line.startswith("nlna RFIN OUT VSS") for line in lines)
+    assert any(line.startswith("nlna RFIN OUT EN VSS") for line in lines)
     assert ".param temp_c=85" in lines
     assert ".param lna_gm=0.03" in lines
+
+    # The kit comes first, for the board's reference mirror. The corner's values come after the
+    # corner's lines, because ngspice keeps the last definition of a parameter.
+    assert lines[:3] == ["* title", ".lib kit.lib.spice ss", ".param vdd=1.8"]
+    assert lines.index(".param vdd=1.62 iref=1.8e-05") > lines.index(".param vdd=1.8")
 
 
 def test_model_lines_need_the_end_of_the_top_level():
     with pytest.raises(BenchError):
         model.model_lines("* title", [".subckt lna RFIN OUT", "m1 a b c d nfet"],
-                          {"temp": 27.0, "vdd": 1.8, "iref": 20e-6}, {})
+                          {"temp": 27.0, "vdd": 1.8, "iref": 20e-6, "lines": []}, {})

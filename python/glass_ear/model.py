@@ -190,7 +190,7 @@ def noise_at_f0(circuit):
 def transistor_figures(spice, circuit, values, netlist_text, out):
     circuit.analysis("op")
     gm, fingers = input_device_gm(spice, netlist_text)
-    dc = {name: float(np.real(spice.vector(name))[0]) for name in ("out", "iref")}
+    dc = {name: float(np.real(spice.vector(name))[0]) for name in ("out", "iref", "viref#branch")}
 
     ac = small_signal(circuit)
     gate = need(ac, "v(rfin)")[-1]
@@ -217,8 +217,7 @@ def transistor_figures(spice, circuit, values, netlist_text, out):
         "emf_gain": emf_gain,
         "m1_fingers": fingers,
     }
-    parameters = {**inputs, **tank, **follower, "vout": dc["out"],
-                  "riref": dc["iref"] / circuit.dc_value("iref")}
+    parameters = {**inputs, **tank, **follower, "vout": dc["out"], "riref": dc["iref"] / dc["viref#branch"]}
     out([f"parameter {key} = {value:.6g}" for key, value in parameters.items()])
     drain_per_emf = abs(need(ac, "v(xdut.drain)")[-1] / need(ac, "v(src)")[-1])
     return figures, parameters, drain_per_emf
@@ -264,7 +263,8 @@ def compression_sweep(spice, circuit, codes, emf_gain, out):
 
 def model_lines(title, body, corner, parameters):
     """The board with the behavioural lna in place of the transistor top level."""
-    lines, inside = [title], False
+    # The corner's lines bring the kit, which the board's reference mirror needs
+    lines, inside = [title] + corner["lines"], False
     for line in body:
         words = line.lower().split()
         if words[:2] == [".subckt", "lna"]:
