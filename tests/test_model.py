@@ -17,6 +17,10 @@ F0 = 1.57542e9
 TEMP_K = 300.15  # ngspice's default 27 C
 MIXER_C = 300e-15
 MIXER_R = 2e3
+VDD = 1.8
+CORNER_VDDS = (1.62, 1.8, 1.98)
+EN_MID = 0.9  # the module's defaults, which the wrapper keeps
+EN_WIDTH = 25e-3
 
 PARAMS = {
     "cg0": 60e-15, "ct": 1.1e-12, "ls": 1.5e-9, "rls": 1.8,
@@ -63,9 +67,9 @@ def model_card(params):
     return ".model lna_test glass_ear_lna " + " ".join(f"{name}={value:.10g}" for name, value in params.items())
 
 
-def simulate(spice, params, source, analysis, sources=("vin rfin 0 dc 0",)):
-    lines = ["* glass_ear_lna test", f"{sources[0]} {source}", *sources[1:],
-             "nlna rfin out 0 lna_test", model_card(params),
+def simulate(spice, params, source, analysis, sources=("vin rfin 0 dc 0",), enable=f"dc {VDD:g}"):
+    lines = ["* glass_ear_lna test", f"{sources[0]} {source}", *sources[1:], f"ven en 0 {enable}",
+             "nlna rfin out en 0 lna_test", model_card(params),
              f"cmixer out 0 {MIXER_C:g}", f"rmixer out 0 {MIXER_R:g}",
              ".options method=gear reltol=1e-5", ".end"]
     spice.load(lines)
@@ -86,6 +90,10 @@ def with_params(**changes):
 
 
 # CLOSED FORMS
+
+def enabled(level):
+    return 0.5 * (1 + math.tanh((level - EN_MID) / EN_WIDTH))
+
 
 def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
@@ -177,6 +185,60 @@ def test_input_impedance_with_gate_load(spice, freq):
     ac = simulate(spice, PARAMS, "ac 1", f"ac lin 1 {freq:.10g} {freq:.10g}")
     impedance = complex(-1 / bench.need(ac, "i(vin)")[0])
     assert abs(impedance / input_impedance(PARAMS, freq) - 1) < 0.01
+
+
+# ENABLE
+
+def gain_at(spice, params, level, freq=F0):
+    ac = simulate(spice, params, "ac 1", f"ac lin 1 {freq:.10g} {freq:.10g}", enable=f"dc {level:g}")
+    return complex(bench.need(ac, "v(out)")[0] / bench.need(ac, "v(rfin)")[0])
+
+
+def test_enable_high_leaves_the_model_as_it_was(spice):
+    # The gate is exactly 1 in double at every corner's VDD, so the gain must not move in any digit
+    gains = [gain_at(spice, PARAMS, level) for level in CORNER_VDDS]
+    assert all(enabled(level) == 1.0 for level in CORNER_VDDS)
+    assert gains[0] == gains[1] == gains[2]
+    assert abs(gains[1] / gain(PARAMS, F0) - 1) < 1e-9
+
+
+@pytest.mark.parametrize("level", [EN_MID - EN_WIDTH, EN_MID, EN_MID + EN_WIDTH])
+def test_enable_scales_drain_current_and_follower(spice, level):
+    on = enabled(level)
+    expected = gain(with_params(gm=on * PARAMS["gm"], af=on * PARAMS["af"]), F0)
+    assert abs(gain_at(spice, PARAMS, level) / expected - 1) < 1e-6
+
+
+@pytest.mark.parametrize("level", [0.0, 0.4])
+def test_enable_low_has_no_gain(spice, level):
+    # The gate is exactly 0 in double below 0.42 V, so OUT must carry nothing at all. A bound
+    # of 60 dB under the enabled gain would pass a gate that leaks.
+    assert enabled(level) == 0.0
+    assert gain_at(spice, PARAMS, level) == 0
+
+
+def test_enable_low_leaves_the_mixer_load_noise(spice):
+    noise = simulate(spice, PARAMS, "ac 1", f"noise v(out) vin lin 1 {F0:.10g} {F0:.10g}", enable="dc 0")
+    mixer = 4 * measure.BOLTZMANN * TEMP_K / MIXER_R * abs(network(PARAMS, F0)["out"]) ** 2
+    assert float(np.real(bench.need(noise, "onoise_spectrum")[0])) ** 2 == pytest.approx(mixer, rel=1e-3)
+
+
+def test_enable_edge_in_transient(spice):
+    # EN rises over 1 ns after 16 cycles, and the tank has 40 cycles to settle before the read
+    params = with_params(c3r=0, c3i=0)
+    amplitude = 0.05
+    rise = 16 / F0
+    stop = rise + 1e-9 + (SETTLE_CYCLES + READ_CYCLES) / F0
+    tran = simulate(spice, params, f"sin(0 {amplitude:g} {F0:.10g})", f"tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}",
+                    enable=f"dc 0 pwl(0 0 {rise:.6e} 0 {rise + 1e-9:.6e} {VDD:g})")
+    time = np.real(bench.need(tran, "time"))
+    out = np.real(bench.need(tran, "v(out)"))
+    off, _ = measure.tone_amplitude(time, out, F0, 4 / F0, 8)
+    assert off < 1e-9
+    amp, phase = measure.tone_amplitude(time, out, F0, time[-1] - READ_CYCLES / F0, READ_CYCLES)
+    error_db, error_deg = db_and_degrees(amp * cmath.exp(1j * phase) / fundamental(spice, params, amplitude))
+    assert abs(error_db) < 0.01
+    assert abs(error_deg) < 0.1
 
 
 # ONE TONE
@@ -288,12 +350,16 @@ def global_params(params, riref=RIREF):
     return [f".param lna_{name}={value:.10g}" for name, value in values.items() if value is not None]
 
 
-def wrapper_deck(params, riref=RIREF):
+NODES = "rfin out iref en bias0 bias1 bias2 bias3 cap0 cap1 cap2 cap3 vdd_rf vdd vss"
+
+
+def wrapper_deck(params, riref=RIREF, enable=f"ven en 0 dc {VDD:g}", nodes=NODES):
     return (["* glass_ear_lna wrapper"] + global_params(params, riref)
             + [f".include {ROOT / 'model' / 'lna.spice'}",
                "vin rfin 0 dc 0 ac 1",
                f"iref 0 iref dc {IREF:g}",
-               "xdut rfin out iref bias0 bias1 bias2 bias3 cap0 cap1 cap2 cap3 vdd_rf vdd vss lna",
+               *([enable] if enable else []),
+               f"xdut {nodes} lna",
                "vground vss 0 dc 0",
                f"cmixer out 0 {MIXER_C:g}", f"rmixer out 0 {MIXER_R:g}",
                ".end"])
@@ -302,15 +368,22 @@ def wrapper_deck(params, riref=RIREF):
 def test_wrapper_pins_match_top_level():
     pins = subckt_pins(ROOT / "model" / "lna.spice")
     assert pins == subckt_pins(ROOT / "spice" / "lna.spice")
-    assert len(pins) == 14
+    assert pins[:4] == ["RFIN", "OUT", "IREF", "EN"]
+    assert len(pins) == 15
 
 
 def analyses(spice, deck, vdd, lines):
-    """One plot of each analysis line; the circuit and its plots are dropped afterwards."""
+    """One plot of each analysis line, with alter lines run between them; the circuit and its plots are dropped afterwards."""
     spice.load(deck)
     try:
         circuit = bench.Circuit(spice, vdd)
-        return [next(iter(circuit.analysis(line).values())) for line in lines]
+        plots = []
+        for line in lines:
+            if line.startswith("alter "):
+                spice.command(line)
+            else:
+                plots.append(next(iter(circuit.analysis(line).values())))
+        return plots
     finally:
         spice.command("remcirc")
         spice.command("destroy all")
@@ -328,8 +401,24 @@ def test_wrapper_runs(spice):
     assert abs(impedance / input_impedance(PARAMS, F0) - 1) < 0.001
 
 
+def test_wrapper_passes_enable(spice):
+    ac, = analyses(spice, wrapper_deck(PARAMS, enable="ven en 0 dc 0"), 0, [f"ac lin 1 {F0:.10g} {F0:.10g}"])
+    assert complex(bench.need(ac, "v(out)")[0]) == 0
+
+
+def kit_library():
+    """The kit's library line, which the board's reference mirror needs."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"no kit library at {library}")
+    return f".lib {library} tt"
+
+
 def board_deck(params):
-    lines = ["* glass_ear_lna on the board", ".param vdd=1.8 iref=20e-6"] + global_params(params)
+    lines = ["* glass_ear_lna on the board", kit_library(), f".param vdd={VDD:g} iref={IREF:g}"] + global_params(params)
     swapped = False
     for line in (ROOT / "benches" / "board.spice").read_text().splitlines():
         words = line.split()
@@ -343,19 +432,32 @@ def board_deck(params):
     return lines + ["vsource src 0 dc 0 ac 1", ".end"]
 
 
-def test_wrapper_on_board(spice):
-    op, ac, noise = analyses(spice, board_deck(PARAMS), 1.8, [
-        "op", f"ac lin 1 {F0:.10g} {F0:.10g}", f"noise v(out) vsource lin 1 {F0:.10g} {F0:.10g}"])
-
-    # the board's ground bond lifts VSS, so every voltage is taken from it
-    iref = bench.need(op, "v(iref)")[0] - bench.need(op, "v(vss)")[0]
-    assert float(np.real(iref)) == pytest.approx(IREF * RIREF, rel=1e-4)
+def out_over_rfin(ac):
+    """The board's ground bond lifts VSS, so both voltages are taken from it."""
     vss = bench.need(ac, "v(vss)")[0]
-    ratio = complex((bench.need(ac, "v(out)")[0] - vss) / (bench.need(ac, "v(rfin)")[0] - vss))
-    error_db, error_deg = db_and_degrees(ratio / gain(PARAMS, F0))
+    return complex((bench.need(ac, "v(out)")[0] - vss) / (bench.need(ac, "v(rfin)")[0] - vss))
+
+
+def test_wrapper_on_board(spice):
+    ac_line = f"ac lin 1 {F0:.10g} {F0:.10g}"
+    op, ac, noise, ac_off = analyses(spice, board_deck(PARAMS), VDD, [
+        "op", ac_line, f"noise v(out) vsource lin 1 {F0:.10g} {F0:.10g}", "alter ven dc = 0", ac_line])
+
+    # The mirror's output current, not the ideal source's, sets the pin's voltage
+    pin = bench.need(op, "v(iref)")[0] - bench.need(op, "v(vss)")[0]
+    current = bench.need(op, "i(viref)")[0]
+    assert float(np.real(current)) == pytest.approx(IREF, rel=0.05)
+    assert float(np.real(pin)) == pytest.approx(float(np.real(current)) * RIREF, rel=1e-6)
+    assert float(np.real(bench.need(op, "v(en)")[0])) == pytest.approx(VDD, rel=1e-12)
+
+    error_db, error_deg = db_and_degrees(out_over_rfin(ac) / gain(PARAMS, F0))
     assert abs(error_db) < 0.01
     assert abs(error_deg) < 0.1
     assert float(np.real(bench.need(noise, "onoise_spectrum")[0])) > 0
+
+    # With no drive OUT follows VSS exactly, so what is left is the rounding of the two node
+    # voltages, far under 1e-12 of the enabled gain (240 dB)
+    assert abs(out_over_rfin(ac_off)) < 1e-12 * abs(out_over_rfin(ac))
 
 
 # A failed load leaves the shared ngspice waiting for a reset, so each of
@@ -389,6 +491,19 @@ def test_wrapper_complete_loads(osdi):
     assert run.returncode == 0, run.stdout + run.stderr
     reading = re.search(r"v\(iref\) = (\S+)", run.stdout)
     assert reading and float(reading.group(1)) == pytest.approx(IREF * RIREF, rel=1e-6)
+
+
+def test_wrapper_without_enable_fails(osdi):
+    run = load_in_own_process(osdi, wrapper_deck(PARAMS, nodes=NODES.replace(" en ", " ")))
+    assert run.returncode == 3, run.stdout + run.stderr
+    assert "too few parameters for subcircuit type \"lna\"" in run.stdout.lower()
+
+
+def test_wrapper_with_enable_unconnected_fails(osdi):
+    # The model draws no current from EN, so a floating EN leaves the node with no DC path
+    run = load_in_own_process(osdi, wrapper_deck(PARAMS, enable=None))
+    assert run.returncode == 3, run.stdout + run.stderr
+    assert "singular matrix:  check node en" in run.stdout.lower()
 
 
 @pytest.mark.parametrize("name", list(PARAMS) + ["riref"])
