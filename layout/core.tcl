@@ -545,6 +545,26 @@ proc bias_ground {x y} {
 proc draw_bias {} {
     set width 131.0
     set height 66.0
+
+    # POWER-DOWN SIZES
+    # Type, W and L of each switch. Placement and wiring follow from these values.
+    set switch_sizes {
+        men      nfet 2    0.15
+        mrefoff  nfet 1    0.15
+        msumoff  pfet 1    0.5
+        msrefoff pfet 1    0.5
+        mvcasoff nfet 1    0.15
+        mvb4off  nfet 1    0.15
+        mrepoff  nfet 2    0.15
+        mholdp   pfet 0.42 8        ;# one gate along the row, no fingers
+        mholdn   nfet 0.42 1
+        minvp    pfet 4    0.25     ;# one finger, the tallest device, sets the top of the well
+        minvn    nfet 2    0.15
+    }
+    foreach {name type w l} $switch_sizes {
+        set size($name) [list $type $w $l]
+    }
+
     cellname create bias
     load bias
 
@@ -566,9 +586,9 @@ proc draw_bias {} {
         dBRB3RBSR2RBRB3R1BRSRB3Bd
         ddddddddddddddddddddddddd
     }
-    set dac_drain {R IREF B SUM 0 N0 1 N1 2 N2 3 N3 S SREF}
-    set dac_tracks {SUM N0 N1 IREF N2 N3 SREF}
-    set gate [lsearch $dac_tracks IREF]
+    set dac_drain {R REF B SUM 0 N0 1 N1 2 N2 3 N3 S SREF}
+    set dac_tracks {SUM N0 N1 REF N2 N3 SREF}
+    set gate [lsearch $dac_tracks REF]
     set pitch 4.85
     set x_first 3.0
     set nshape {2.145 0.345 -0.655 0.62}
@@ -576,7 +596,7 @@ proc draw_bias {} {
     for {set row 0} {$row < 11} {incr row} {
         set y($row) [expr {1.2 + 7.5*($row/2) + 2.3*($row % 2)}]
     }
-    set spine_nets {SUM SREF IREF N0 N1 N2 N3}
+    set spine_nets {SUM SREF REF N0 N1 N2 N3}
     foreach net $spine_nets {
         set spine($net) [expr {122.6 + 0.8*[lsearch $spine_nets $net]}]
     }
@@ -618,7 +638,6 @@ proc draw_bias {} {
         set offset [expr {0.5*[lsearch $dac_tracks $net]}]
         bias_column $spine($net) [expr {$dac_low + $offset - 0.16}] [expr {$dac_high + $offset + 0.16}] 0.16
     }
-    bias_column $spine(IREF) 0 [expr {$dac_high + 1.66}] 0.16
 
     # BIT SWITCHES
     # Right of the spines, one between each pair of track bands
@@ -726,9 +745,11 @@ proc draw_bias {} {
     bias_band psd psc [expr {$mca_first - 3.59}] [expr {$m4d_x + 0.84}] [expr {$ys - 1.15}]
 
     # Mirror tracks
+    # REP, VCAS and VB4 run on past the stack to their drops to the power-down row.
     set start [expr {$px_first + $ppitch - 0.9}]
-    set ends [list REP 67.3 VCAS [expr {$mcb_last + 1.345}] SUM [expr {$spine(SUM) + 0.16}] \
-                  SREF [expr {$spine(SREF) + 0.16}] VB4 [expr {$m4d_x + 0.555}]]
+    array set drop {REP 115.3 VCAS 115.9 VB4 116.5}
+    set ends [list REP [expr {$drop(REP) + 0.16}] VCAS [expr {$drop(VCAS) + 0.16}] SUM [expr {$spine(SUM) + 0.16}] \
+                  SREF [expr {$spine(SREF) + 0.16}] VB4 [expr {$drop(VB4) + 0.16}]]
     foreach {net end} $ends {
         core_paint m2 $start [expr {$track($net) - 0.15}] $end [expr {$track($net) + 0.15}]
     }
@@ -737,6 +758,112 @@ proc draw_bias {} {
     bias_via1 $spine(SREF) $track(SREF)
     bias_column $spine(SUM) [expr {$dac_low - 0.16}] [expr {$track(SUM) + 0.16}] 0.16
     bias_column $spine(SREF) [expr {$dac_low + 2.84}] [expr {$track(SREF) + 0.16}] 0.16
+
+    # POWER-DOWN ROW
+    # Right of the mirror and under the Vcas stack. The PMOS sit in a well that continues the
+    # mirror's along its lower VDD strap, the NMOS on the DAC's top VSS strap. Each source runs
+    # down to its strap, and drain and gate rise to the row's tracks.
+    set switch_row {
+        mholdp   HOLD VCAS
+        msumoff  SUM  EN
+        msrefoff SREF EN
+        minvp    ENB  EN
+        minvn    ENB  EN
+        mholdn   HOLD VCAS
+        mrepoff  REP  HOLD
+        mvcasoff VCAS ENB
+        mvb4off  VB4  ENB
+        mrefoff  REF  ENB
+    }
+    set switch_tracks {HOLD VCAS VB4 REP SUM SREF REF EN ENB}
+    foreach net $switch_tracks {
+        set lane($net) [expr {44.5 + 0.5*[lsearch $switch_tracks $net]}]
+    }
+    set strap(pfet) [expr {$ya - 4.675}]
+    set strap(nfet) [expr {$y(10) + 1.15}]
+    # The kit's generator draws the diffusion this far below the device's origin, and the gate
+    # contact's centre this far above the diffusion.
+    set lift {nfet 0.155 pfet 0.18}
+    set contact {nfet 0.275 pfet 0.32}
+    set x [expr {$pright + 1.86}]      ;# first diffusion edge
+    set well_top 0
+    foreach {name drain gate} $switch_row {
+        lassign $size($name) type w l
+        if {$type eq "nfet" && ![info exists well_right]} {
+            set well_right [expr {$x + 0.2}]
+            set x [expr {$x + 1.0}]
+        }
+        set xc [expr {$x + $l/2.0 + 0.29}]
+        set bottom [expr {$strap($type) + 0.495}]     ;# 0.29 um clear of the strap's tap, as in the arrays
+        set top [expr {$bottom + $w}]
+        core_place bias bias_$name sky130_fd_pr__${type}_01v8 [list w $w l $l guard 0 topc 1 botc 0] \
+            $xc [expr {$bottom + $w/2.0 + [dict get $lift $type]}]
+        if {$type eq "pfet"} {
+            set well_top [expr {max($well_top, $top + 0.4)}]
+        }
+
+        # Source strip down to the strap
+        core_paint m1 [expr {$xc - $l/2.0 - 0.26}] $strap($type) [expr {$xc - $l/2.0 - 0.03}] [expr {$bottom + 0.2}]
+
+        # Drain column, clear of the gate contact's metal1 by 0.15 um
+        set xd [expr {$xc + max(0.145, $l/2.0 - 0.02) + 0.265}]
+        core_paint m1 [expr {$xc + $l/2.0 + 0.03}] [expr {$top - 0.25}] [expr {$xd + 0.115}] $top
+        bias_column $xd [expr {$top - 0.25}] [expr {$lane($drain) + 0.16}]
+        bias_via1 $xd $lane($drain)
+        lappend taps($drain) $xd
+
+        # Gate column
+        bias_column $xc [expr {$top + [dict get $contact $type]}] [expr {$lane($gate) + 0.16}]
+        bias_via1 $xc $lane($gate)
+        lappend taps($gate) $xc
+        set x [expr {$xd + 0.915}]      ;# next diffusion 0.8 um past this drain column
+    }
+    core_paint nwell $pright [expr {$ya - 5.4}] $well_right $well_top
+    bias_band nsd nsc $pright [expr {$well_right - 0.3}] $strap(pfet)
+
+    # IREF SWITCH
+    # MEN lies under the foot of the REF spine, turned so that its gate contact faces down.
+    # IREF leaves its drain straight down to the bottom edge, and EN comes in on metal2.
+    lassign $size(men) type w l
+    set bottom 1.3
+    set xm [expr {$spine(REF) + $l/2.0 + 0.145}]
+    core_place bias bias_men sky130_fd_pr__nfet_01v8 [list w $w l $l guard 0 topc 1 botc 0] \
+        $xm [expr {$bottom + $w/2.0 - 0.155}] 180
+    bias_column $spine(REF) [expr {$bottom + $w/2.0}] [expr {$lane(REF) + 0.16}] 0.16
+    set x_iref [expr {$xm + max(0.145, $l/2.0 - 0.02) + 0.265}]
+    core_paint m1 [expr {$xm + $l/2.0 + 0.03}] $bottom [expr {$x_iref + 0.115}] [expr {$bottom + 0.45}]
+    bias_column $x_iref 0 [expr {$bottom + 0.45}]
+    set y_en [expr {$bottom - 0.65}]
+    core_paint m1 [expr {$xm - 0.145}] [expr {$y_en - 0.2}] [expr {$xm + 0.145}] [expr {$bottom - 0.16}]
+    bias_via1 $xm $y_en
+
+    # EN down the right edge to MEN
+    set x_en [expr {$width - 0.6}]
+    core_paint m2 [expr {$xm - 0.16}] [expr {$y_en - 0.15}] [expr {$x_en + 0.16}] [expr {$y_en + 0.15}]
+    bias_via1 $x_en $y_en
+    bias_column $x_en [expr {$y_en - 0.16}] [expr {$lane(EN) + 0.16}]
+    bias_via1 $x_en $lane(EN)
+
+    # Row tracks
+    # REP, VCAS and VB4 rise to the mirror's tracks, SUM, SREF and REF end on their spines,
+    # and EN and ENB run out to the right edge.
+    foreach net {REP VCAS VB4} {
+        bias_column $drop($net) [expr {$lane($net) - 0.16}] [expr {$track($net) + 0.16}]
+        bias_via1 $drop($net) $lane($net)
+        bias_via1 $drop($net) $track($net)
+        lappend taps($net) $drop($net)
+    }
+    foreach net {SUM SREF REF} {
+        bias_via1 $spine($net) $lane($net)
+        lappend taps($net) $spine($net)
+    }
+    lappend taps(EN) [expr {$width - 0.16}]
+    lappend taps(ENB) [expr {$width - 0.16}]
+    foreach net $switch_tracks {
+        set span [lsort -real $taps($net)]
+        core_paint m2 [expr {[lindex $span 0] - 0.16}] [expr {$lane($net) - 0.15}] \
+            [expr {[lindex $span end] + 0.16}] [expr {$lane($net) + 0.15}]
+    }
 
     # VSS PLANE
     # Metal3 over the whole cell, tied to the straps in the gaps between capacitors
@@ -785,13 +912,15 @@ proc draw_bias {} {
     }
 
     # PORTS
-    set ports [list IREF metal1 [expr {$spine(IREF) - 0.16}] 0 [expr {$spine(IREF) + 0.16}] 0.5]
+    set ports [list IREF metal1 [expr {$x_iref - 0.115}] 0 [expr {$x_iref + 0.115}] 0.5 \
+                   EN metal2 [expr {$width - 0.5}] [expr {$lane(EN) - 0.15}] $width [expr {$lane(EN) + 0.15}]]
     foreach bit {0 1 2 3} {
         lappend ports T$bit metal2 [expr {$width - 0.5}] [expr {$switch_y($bit) + 0.75}] $width [expr {$switch_y($bit) + 1.05}]
     }
     foreach {net x} {REP 67.3 VCAS 33.5 VB4 102.6} {
         lappend ports $net metal4 $x [expr {$track($net) - 0.3}] [expr {$x + 0.7}] [expr {$track($net) + 0.3}]
     }
+    lappend ports ENB metal2 [expr {$width - 0.5}] [expr {$lane(ENB) - 0.15}] $width [expr {$lane(ENB) + 0.15}]
     lappend ports VDD metal1 0.3 60.0 0.9 61.0 VSS metal3 0.1 0.1 1.0 0.4
     set index 0
     foreach {name layer x0 y0 x1 y1} $ports {
