@@ -547,19 +547,25 @@ proc draw_bias {} {
     set height 66.0
 
     # POWER-DOWN SIZES
-    # Type, W and L of each switch. Placement and wiring follow from these values.
+    # Type, W and L of each switch. Placement and wiring follow from these values. MEN is
+    # 6 um wide because its source sits at REF, which leaves its gate 0.9 V of drive at ss
+    # and -40 C. MHOLDP is one gate along the row, without fingers, and MINVP, one finger and
+    # the tallest device, sets the top of the well.
     set switch_sizes {
-        men      nfet 2    0.15
+        men      nfet 6    0.15
         mrefoff  nfet 1    0.15
         msumoff  pfet 1    0.5
         msrefoff pfet 1    0.5
         mvcasoff nfet 1    0.15
         mvb4off  nfet 1    0.15
         mrepoff  nfet 2    0.15
-        mholdp   pfet 0.42 8        ;# one gate along the row, no fingers
+        mholdp   pfet 0.42 8
         mholdn   nfet 0.42 1
-        minvp    pfet 4    0.25     ;# one finger, the tallest device, sets the top of the well
+        minvp    pfet 4    0.25
         minvn    nfet 2    0.15
+    }
+    if {[llength $switch_sizes] % 4} {
+        error "the switch table does not hold four words a device"
     }
     foreach {name type w l} $switch_sizes {
         set size($name) [list $type $w $l]
@@ -822,14 +828,20 @@ proc draw_bias {} {
     bias_band nsd nsc $pright [expr {$well_right - 0.3}] $strap(pfet)
 
     # IREF SWITCH
-    # MEN lies under the foot of the REF spine, turned so that its gate contact faces down.
-    # IREF leaves its drain straight down to the bottom edge, and EN comes in on metal2.
+    # MEN stands right of the spines, below the bit switches, turned so that its gate contact
+    # faces down. Its source reaches the foot of the REF spine on metal2, IREF leaves its drain
+    # straight down to the bottom edge, and EN comes in on metal2.
     lassign $size(men) type w l
     set bottom 1.3
-    set xm [expr {$spine(REF) + $l/2.0 + 0.145}]
+    set xm 128.4
     core_place bias bias_men sky130_fd_pr__nfet_01v8 [list w $w l $l guard 0 topc 1 botc 0] \
         $xm [expr {$bottom + $w/2.0 - 0.155}] 180
-    bias_column $spine(REF) [expr {$bottom + $w/2.0}] [expr {$lane(REF) + 0.16}] 0.16
+    set x_source [expr {$xm - $l/2.0 - 0.145}]
+    set y_link [expr {$bottom + 1.0}]
+    bias_via1 $x_source $y_link
+    core_paint m2 [expr {$spine(REF) - 0.16}] [expr {$y_link - 0.13}] [expr {$x_source + 0.16}] [expr {$y_link + 0.13}]
+    bias_via1 $spine(REF) $y_link
+    bias_column $spine(REF) [expr {$y_link - 0.16}] [expr {$lane(REF) + 0.16}] 0.16
     set x_iref [expr {$xm + max(0.145, $l/2.0 - 0.02) + 0.265}]
     core_paint m1 [expr {$xm + $l/2.0 + 0.03}] $bottom [expr {$x_iref + 0.115}] [expr {$bottom + 0.45}]
     bias_column $x_iref 0 [expr {$bottom + 0.45}]

@@ -159,12 +159,12 @@ C {devices/iopin.sym} -300 -340 0 0 {name=p8 lab=VB4}
 C {devices/iopin.sym} -300 -320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -300 -300 0 0 {name=p10 lab=VSS}
 T {POWER-DOWN} 1600 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MEN W=10 L=0.15 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MEN W=6 L=0.15 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l201 lab=IREF}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l202 lab=EN}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l204 lab=REF}
-T {IREF series switch, 10 um: its source sits at REF, 0.7 V up, so at ss and -40 C its gate has 0.9 V and a 2 um switch saturated at 16 uA. Open, it leaves the chip's reference out of compliance, so it draws nothing} 1560 -370 0 0 0.2 0.2 {}
+T {IREF series switch, 6 um: its source sits at REF, 0.7 V up, so at ss and -40 C its gate has 0.9 V, and a 2 um switch saturated at 16 uA. Open, it leaves the chip's reference out of compliance, so it draws nothing} 1560 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=MREFOFF W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -330 0 1 {name=l205 lab=REF}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l206 lab=ENB}
