@@ -157,7 +157,7 @@ Two changes to the plan's Model section came from the model bench's own runs. Th
 Third review
 ------------
 
-The third plan added the power-down mode, the GNSS-wide band mode, the whole macro drawn with its LEF, a guard value for the trim's readings and a budget for the sign-off time. Its review found four faults. R15 and R16 belong to the power-down mode, which is built, R17 to the sign-off time and R18 to the drawn follower. The follower is not drawn yet and stands in ``signoff/pending`` under ``follower``, so R18's fix is only partly in place. Figures come from the CI run of @CI@ (``.ci/run`` on a clean clone, 8 cores, every cell extracted but the follower, which is a schematic) unless a line says otherwise.
+The third plan added the power-down mode, the GNSS-wide band mode, the whole macro drawn with its LEF, a guard value for the trim's readings and a budget for the sign-off time. Its review found four faults. R15 and R16 belong to the power-down mode, which is built, R17 to the sign-off time and R18 to the drawn follower. The follower is not drawn yet and stands in ``signoff/pending`` under ``follower``, so R18's fix is only partly in place. Figures come from the CI run of 2897528 (``.ci/run`` on a clean clone, 8 cores, every cell extracted but the follower, which is a schematic) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -172,17 +172,17 @@ The third plan added the power-down mode, the GNSS-wide band mode, the whole mac
      - With the reference still on and the IREF node pulled to VSS in power-down, the supplies carry the whole 18 to 22 uA, 18 to 22 times the 1 uA row.
      - blocks pd_current
      - A 6 um NMOS switch (MEN) cuts the IREF pin, and MREFOFF holds the NMOS mirror gates (REF) at VSS behind it. The PMOS mirror gates are pulled to VDD, and REP, VCAS and the sink's gate to VSS. The board's reference is a PMOS mirror of 80 x 4 um on its own supply, so it runs out of compliance at the open pin. The switch's source sits at REF, 0.7 V up, so a 2 um switch saturated at 16 uA at ss_cold, and it was widened (failure notes).
-     - ``pd_current`` row at every corner with both load returns, counting VDD, VDD_RF and the IREF pin (CI): @PD@. The planted fault ``follower_drain_switch`` reads @PDFAULT@ (CI). The leakage crossing (ff, 85 C, 1.98 V) reads 1.92 nA (``make -j4 crossings`` on commit @CROSS@, outside CI).
+     - ``pd_current`` row at every corner with both load returns, counting VDD, VDD_RF and the IREF pin (CI): 0.45 to 1.09 nA against 1000 nA, the worse at ss_hot. The planted fault ``follower_drain_switch`` reads 402 to 606 uA with the drain switch left out, so ``pd_current`` fails at every corner (CI). The leakage crossing (ff, 85 C, 1.98 V) reads 1.92 nA (``make -j4 crossings`` on commit 1af3447, whose circuit is that of 2897528, outside CI).
    * - R16
      - If REP is released before VCAS is up, the replica's 240 uA drives REP and M1's gate towards VDD, and the gate comes back through R_B after a surge. On the gate alone, 0.5 dB of gain needs 3.6 time constants of R_B and the 20.5 pF on the gate, 1.75 us at ss_hot.
      - misses the 2 us target
      - MREPOFF holds REP under 0.1 V until a detector on VCAS (MHOLDP of 0.42 x 8 um against MHOLDN) sees VCAS past about 0.7 V, so M1's gate starts from VSS and rises once. The wake row is 3 us with the board's 20 pF DC block, which the datasheet names. R_B is unchanged.
-     - ``wake`` and ``wake_gain`` rows at every corner (CI): @WAKE@. The wake-up record at every corner (``doc/plots/wake_up.png``, ``make plots`` on commit @CROSS@). The crossings give 2.12 to 2.73 us, the slowest with res and cap high at tt (outside CI).
+     - ``wake`` and ``wake_gain`` rows at every corner (CI): 2.26 to 2.79 us against 3 us, the slowest at ss_cold, and the gain 3 us after EN within 0.08 dB of the settled gain. The wake-up record at every corner (``doc/plots/wake_up.png``, ``make plots`` on commit 1af3447, whose circuit is that of 2897528). The crossings give 2.12 to 2.73 us, the slowest with res and cap high at tt (outside CI).
    * - R17
      - A tone held through the wake-up costs about 2.8 s of processor time for each ns on the extracted core, about 7,000 s a corner. The lna configuration already took about 1,960 s on 8 cores, with the model bench at 1,030 to 1,140 s at every corner and two_tone (812 s at tt) starting near 1,150 s behind the 20 tone mismatch samples.
      - costs the time aim
-     - The compression sweep runs in sign-off at tt alone, where the specification sets IIP3, and the other corners take model_gain from the model's small-signal parameters. Each compression point settles 5 ns and 8 cycles and reads 16 cycles. two_tone drives 1.570 and 1.580 GHz over a 100 ns beat after 20 ns to settle. The trim's bias walk takes 20 ns steps. ``make signoff`` starts the lna configuration first with the cells' configurations beside it, and two_tone is the first of the project's rows. Wake-up is to be read from a coarse transient with one tone window once the power-down mode is built.
-     - The run times that ``make times`` prints after sign-off, recorded in the README: 1448 s for the whole of ``.ci/run``, with two_tone (671 s, from 418 s) and the tank fault's model run (303 s) holding the stage. The fit's A^2 law at tt (0.0027 dB against 0.01 dB), the two-tone slope and line checks (2.99 to 3.11 dB/dB), and the intercepts against the CI run of f70a8f0: iip3 -12.07 against -12.12 dBm, two_tone -12.01 against -11.98 dBm. The other corners' intercepts come from ``make intercepts`` on commit 0ca7c1b, outside CI (README).
+     - The compression sweep runs in sign-off at tt alone, where the specification sets IIP3, and the other corners take model_gain from the model's small-signal parameters. Each compression point settles 5 ns and 8 cycles and reads 16 cycles. two_tone drives 1.570 and 1.580 GHz over a 100 ns beat after 20 ns to settle. The trim's bias walk takes 20 ns steps. ``make signoff`` starts the lna configuration first with the cells' configurations beside it, and two_tone is the first of the project's rows. Wake-up is read from a coarse transient of 10 ns steps with one 48-cycle tone window at EN + 3 us and a settled one, in the power_down bench (R16).
+     - The run times that ``make times`` prints after sign-off, recorded in the README: 1307 s for the whole of ``.ci/run`` on commit 2897528, with two_tone (598 s, from 384 s) and the tank fault's model run (266 s) holding the stage, and the power_down runs (69 to 78 s) beside two_tone. The fit's A^2 law at tt (0.0005 dB against 0.01 dB), the two-tone slope and line checks (3.12 to 3.15 dB/dB), and the intercepts: iip3 -12.25 dBm, two_tone -11.98 dBm. The other corners' intercepts come from ``make -j3 intercepts`` (README).
    * - R18
      - Magic makes no device of M3's two well junctions, so the drawn follower would fail LVS on the schematic's diodes, and its extraction would keep about 10 fF of linear overlap at OUT in place of 33 fF of nonlinear junction.
      - blocks the follower's LVS, costs intercept margin
