@@ -344,3 +344,54 @@ def test_by_hand_takes_the_extraction(monkeypatch, tmp_path):
     corner = bench.corner_from_environment()
     assert corner["views"] == {"cascode": "extracted", "follower": "schematic"}
     assert bench.rename_probes([PROBE.format("xm1")], corner) == [PROBE.format("x2")]
+
+
+# WELL DIODES
+
+WELL_NETLIST = """* top
+xdut a b lna
+.subckt lna A B
+xfollower A B
++ follower
+xbias A bias
+.ends
+.subckt follower IN OUT
+XDPW OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=85 perim=44
+XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=160 perim=52
+XM3 VDD IN OUT OUT sky130_fd_pr__nfet_01v8 W=2 L=0.15
+.ends
+.subckt bias A
+.ends
+"""
+
+
+def test_well_diodes_found_below_the_top_level():
+    assert bench.well_diode_models(WELL_NETLIST.splitlines()) == [
+        "xdut.xfollower.xdpw:diodeint",
+        "xdut.xfollower.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+    ]
+
+
+def test_well_diodes_follow_the_hierarchy():
+    lines = WELL_NETLIST.replace("xfollower A B\n+ follower", "xstage A B\n+ follower").splitlines()
+    assert bench.well_diode_models(lines)[0] == "xdut.xstage.xdpw:diodeint"
+
+
+def test_no_well_diodes_without_the_follower():
+    lines = [line for line in WELL_NETLIST.splitlines() if "follower" not in line or line.startswith(".subckt")]
+    assert bench.well_diode_models(lines) == []
+
+
+def test_every_load_and_reset_mends_the_diodes():
+    class LoadingSpice(PrintingSpice):
+        def load(self, lines):
+            self.loaded = lines
+
+    spice = LoadingSpice([])
+    bench.load(spice, WELL_NETLIST.splitlines())
+    bench.reset(spice)
+    mends = [command for command in spice.commands if command.startswith("altermod")]
+    assert mends == 2 * ["altermod xdut.xfollower.xdpw:diodeint rs=0",
+                         "altermod xdut.xfollower.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0"]
+    assert spice.commands.index("reset") == 2
