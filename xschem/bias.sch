@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1920 -330 0 1 {name=l205 lab=REF}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l206 lab=ENB}
 C {devices/lab_pin.sym} 1920 -300 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1920 -270 0 1 {name=l208 lab=VSS}
-T {holds the NMOS mirror gates at VSS behind the open switch} 1860 -370 0 0 0.2 0.2 {}
+T {holds the NMOS mirror gates at VSS behind the open switch. Minimum size, because the gates draw no current once the pin is cut} 1860 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MSUMOFF W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l210 lab=EN}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1920 -30 0 1 {name=l213 lab=VDD}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l214 lab=EN}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l215 lab=VDD}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l216 lab=SREF}
-T {PMOS mirror gates to VDD. L = 0.5 um, because a 0.15 um PMOS leaks at ff and 85 C} 1560 60 0 0 0.2 0.2 {}
+T {PMOS mirror gates to VDD, 1 um: they only hold gates once the DAC and the sink reference are off. L = 0.5 um, because a 0.15 um PMOS leaks at ff and 85 C} 1560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 240 0 0 {name=MVCASOFF W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 210 0 1 {name=l217 lab=VCAS}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l218 lab=ENB}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 1920 210 0 1 {name=l221 lab=VB4}
 C {devices/lab_pin.sym} 1880 240 0 0 {name=l222 lab=ENB}
 C {devices/lab_pin.sym} 1920 240 0 1 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 1920 270 0 1 {name=l224 lab=VSS}
-T {Vcas and the sink's gate to VSS} 1560 300 0 0 0.2 0.2 {}
+T {Vcas and the sink's gate to VSS, minimum size: about half a milliampere at full gate drive empties the 10.9 pF bypass well inside a microsecond} 1560 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 240 0 0 {name=MREPOFF W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 210 0 1 {name=l225 lab=REP}
 C {devices/lab_pin.sym} 2180 240 0 0 {name=l226 lab=HOLD}
