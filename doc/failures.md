@@ -193,3 +193,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the board's reference delivered 16.3 uA at ss_cold, against the corner's 18 uA, and the trim picked bias code 15, the top of its range (schematic views, `signoff sim` at ss_cold on a configuration without layouts).
 - Cause: the series switch's source sits at REF, 0.69 V up, so with body effect its gate had only about 0.9 V of drive at 1.62 V. At 2 um it saturated near 16 uA, the pin rose to 1.42 V, and the reference's PMOS mirror, then 20 x 4 um with 1.44 V across its diode, left saturation.
 - Fix: the switch is 6 um wide, and the board's reference is 80 x 4 um. At ss_cold the pin then sits at 0.73 V and the reference gives 17.87 uA, and the trim picks code 12 as before. A 3 um switch still put the pin at 1.08 V. In the bias cell's layout a 4 um finger under the REF spine ran into the DAC's spines, so the switch stands on its own right of the spines, below the bit switches, and reaches the REF spine on metal2.
+
+## Notes inside the bias cell's switch table
+- Seen: with a note added to MEN's line of the switch table in `layout/core.tcl`, Magic stopped with "can't read size(mholdp)" and wrote no bias GDS.
+- Cause: the table is a braced Tcl list, so `;#` and the words after it were list elements, not a comment. The two notes already there happened to hold a multiple of four words each, so they had only added unused entries to the size array.
+- Fix: the notes stand above the table, and the script stops when the table does not hold four words a device.
