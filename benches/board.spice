@@ -21,7 +21,9 @@ xbond_vss vss 0 inductor l=0.2n q=40
 * REFERENCE
 * The chip's reference is a PMOS mirror on its own supply, fed by the ideal
 * current, so that it runs out of compliance when the macro opens its pin.
-* viref reads the current into the pin.
+* viref reads the current into the pin. 80 x 4 um keeps the overdrive near
+* 0.25 V, so the mirror stays saturated with the pin at 0.73 V at ss and
+* -40 C, and its own mismatch adds little to the samples.
 vsupply_ref supply_ref 0 dc {vdd} pwl(0 0 1u {vdd})
 iref ref_gate 0 dc {iref} pwl(0 0 1u {iref})
 xref_in ref_gate ref_gate supply_ref supply_ref sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1

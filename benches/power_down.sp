@@ -7,6 +7,6 @@ vsource src 0 dc 0 ac 1 pwl(0 0 1u 0)
 
 .control
 set num_threads=1
-save v(out) v(rfin) v(en) i(vsupply_rf) i(vsupply) i(viref)
+save v(out) v(rfin) v(en) v(vdd) v(vdd_rf) i(vsupply_rf) i(vsupply) i(viref)
 .endc
 .end

@@ -15,6 +15,7 @@ cw_source source VSS 4f
 cw_drain drain VSS 8f
 cw_rep rep VSS 10f
 cw_vcas vcas VSS 4f
+* VB4 and ENB run about 100 um from the bias cell to the follower
 cw_vb4 vb4 VSS 10f
 cw_enb enb VSS 20f
 

@@ -166,3 +166,27 @@ def test_tone_source_in_two_windows():
         assert values[times.index(pytest.approx(start, abs=1e-15))] == 0
     assert len(times) == 1 + 2 * (1 + power_down.WINDOW_CYCLES * bench.TONE_POINTS)
     assert max(values) == pytest.approx(bench.TONE_EMF, rel=1e-3)
+
+
+# OFF STATE
+
+def off_run(vdd=1.8, rail=1.8, enable=0.0):
+    time = np.linspace(0, power_down.OFF_SPAN, 201)
+    return {"time": time, "vdd": np.full_like(time, rail), "vdd_rf": np.full_like(time, vdd), "en": np.full_like(time, enable)}
+
+
+def test_off_state_accepted():
+    power_down.check_off_state(off_run(), 1.8)
+
+
+@pytest.mark.parametrize("case", [{"rail": 0.0}, {"rail": 1.7}, {"enable": 1.8}, {"enable": 0.2}])
+def test_off_state_refused(case):
+    with pytest.raises(bench.BenchError):
+        power_down.check_off_state(off_run(**case), 1.8)
+
+
+def test_off_state_needs_the_supplies():
+    vectors = off_run()
+    del vectors["vdd_rf"]
+    with pytest.raises(bench.BenchError):
+        power_down.check_off_state(vectors, 1.8)

@@ -41,6 +41,7 @@ def off_currents(circuit, codes, mixer_return):
     circuit.hold("ven", 0.0)
     circuit.spice.command(f"alter vmixer_return dc = {mixer_return:g}")
     tran = only(circuit.analysis(f"tran {STEP:g} {OFF_SPAN:g} 0 {STEP:g}"), "tran")
+    check_off_state(tran, circuit.vdd)
     time = np.real(need(tran, "time"))
     currents = {}
     for source in PD_SOURCES:
@@ -50,6 +51,17 @@ def off_currents(circuit, codes, mixer_return):
             raise BenchError(f"the power-down current from {source} still drifts by {1e9 * drift * abs(mean):.3g} nA")
         currents[source] = mean
     return currents
+
+
+def check_off_state(tran, vdd):
+    """A near-zero current counts only with VDD and VDD_RF up and EN low throughout."""
+    for node in ("vdd", "vdd_rf"):
+        level = np.real(need(tran, f"v({node})"))
+        if np.max(np.abs(level - vdd)) > 0.02 * vdd:
+            raise BenchError(f"{node.upper()} leaves {vdd:g} V by {np.max(np.abs(level - vdd)):.3g} V in the power-down run")
+    enable = np.real(need(tran, "v(en)"))
+    if np.max(np.abs(enable)) > 0.05 * vdd:
+        raise BenchError(f"EN reaches {np.max(np.abs(enable)):.3g} V in the power-down run")
 
 
 def off_figures(readings):
