@@ -123,7 +123,7 @@ The tt column and the gains come from the CI run of 2897528. The intercepts at s
 
 ### CI
 
-`.ci/run` on a clean clone of commit 2897528 took 1307 s on 8 cores, inside the specification's 30-minute aim, with the power-down and GNSS benches and the power-down fault included.
+`.ci/run` on a clean clone of commit 2897528 took 1307 s on 8 cores, inside the specification's 30-minute aim, with the power-down and GNSS benches and the power-down fault included. A second clean-clone run, of commit c94bd98, which adds a check of the supplies and EN to the power-down readings, passed in 1035 s with the same figures to the last digit of `values.csv`. The stage times below are those of the first run.
 
 | Stage | Time in the CI run of commit 2897528 (total 1307 s) |
 |---|---|
