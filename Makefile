@@ -27,16 +27,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-# Magic does not fail on a script error, so every GDS is removed first and must come back
+# Magic does not fail on a script error, so each GDS is removed first and must come back
 layout: $(GDS)
 
-$(GDS) &: layout/core.tcl
-	@mkdir -p build/layout
-	rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
-	@for gds in $(GDS); do \
-	  test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds was not written"; exit 1; }; \
-	done
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
 
 # the old OSDI file is removed first, so that a stale one never passes for a failed build
 model: build/model/lna.osdi
