@@ -192,12 +192,12 @@ proc draw_bias {} {
     }
 
     # PMOS MIRROR
-    # The SUM mirror in two rows, point-symmetric like the DAC, and the SREF mirror in one
-    # row segment about its own centre.
+    # The SUM mirror in two rows, point-symmetric like the DAC, and the SREF mirror in a
+    # segment of both rows about its own centre.
     # Letters give the device (R MPR, D MPD, V MPV, 4 MP4, S MPS, d dummy), top row first.
     set mirror_rows {
-        dRRRRRRRDRRRRRVVRRRRRDRRRRRRRddddddddd
-        dRRRRRRRDRRRRRVVRRRRRDRRRRRRRd44S4S44d
+        dRRRRRRRDRRRRRVVRRRRRDRRRRRRRd444d444d
+        dRRRRRRRDRRRRRVVRRRRRDRRRRRRRd444S444d
     }
     set mirror_drain {R REP D SUM V VCAS 4 VB4 S SREF}
     set mirror_gate {R SUM D SUM V SUM 4 SREF S SREF}
@@ -245,7 +245,9 @@ proc draw_bias {} {
     foreach {name length count} {mca 6 4 mcb 2 4 m4d 0.5 1} {
         for {set index 0} {$index < $count} {incr index} {
             set x [expr {$x + $length/2 + 0.29}]
-            if {$index == 0} {
+            if {$name eq "m4d"} {
+                layout_place bias bias_m4d sky130_fd_pr__nfet_01v8 {w 5 l 0.5 guard 0 topc 1 botc 0 viagate 0} $x [expr {$ys + 2.0}]
+            } elseif {$index == 0} {
                 layout_place bias bias_$name sky130_fd_pr__nfet_01v8 [list w 1 l $length guard 0 topc 1 botc 0 viagate 0] $x $ys
             } else {
                 layout_instance bias bias_$name $x $ys 0
@@ -265,8 +267,15 @@ proc draw_bias {} {
                 set mcb_last $x
             }
             m4d {
-                bias_wire $x $ys 1 $shape strap $track(VB4) $track(VB4)
-                layout_paint m1 [expr {$x - 0.145}] [expr {$ys + 0.505}] [expr {$x + 0.525}] [expr {$track(VB4) + 0.16}]
+                # Drawn 5 um wide from the stack's diffusion line, so it rises through the
+                # track band. Drain and gate join above the diffusion, and the drain strip
+                # takes VB4 where it crosses the track.
+                set top [expr {$ys + 4.345}]
+                bias_column [expr {$x - 0.395}] [expr {$ys - 0.605}] [expr {$ys - 0.85}]
+                bias_column [expr {$x + 0.395}] [expr {$top - 0.05}] [expr {$top + 0.39}]
+                bias_via1 [expr {$x + 0.395}] $track(VB4)
+                bias_gate $x [expr {$top + 0.275}]
+                layout_paint m1 [expr {$x - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.51}] [expr {$top + 0.39}]
                 set m4d_x $x
             }
         }

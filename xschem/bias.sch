@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=SUM}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l52 lab=VCAS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=8 L=1 nf=1 mult=5 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10 uA into the follower sink's diode, from the fixed reference} 860 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=8 L=1 nf=1 mult=12 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twelve units, 48 uA into the follower sink's diode, from the fixed reference} 860 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l54 lab=SREF}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l55 lab=VDD}
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 1320 -330 0 1 {name=l87 lab=SREF}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l88 lab=REF}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=8 L=1 nf=1 mult=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {diode for MP4, two units, so MP4's five give 10 uA} 1260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS W=8 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode for MP4, one unit at 4 uA, so MP4's twelve give 48 uA} 1260 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l92 lab=SREF}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l93 lab=VDD}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 280 380 0 0 {name=l62 lab=VCAS}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l64 lab=VSS}
 T {FOLLOWER SINK GATE} 800 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=1 L=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one finger of the 300 in M4} 860 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=5 L=0.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one finger of M4's 5 x 0.5 um, so the sink's 62 fingers give 2.98 mA. Wide fingers keep the extracted follower near 90 devices} 860 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l65 lab=VB4}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l66 lab=VB4}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l67 lab=VSS}
