@@ -124,7 +124,7 @@ plots: extract model doc/plots/core_layout.png
 	  grep "^curves $$corner:" build/curves/$$corner.txt || { echo "no picks from curves at $$corner"; exit 1; }; \
 	done
 	$(PYTHON) -m glass_ear.bench benches/compression.sp >build/curves/compression.txt
-	@for bench in model two_tone; do \
+	@for bench in model two_tone_0v two_tone_1v; do \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 --out build/curves/$$bench \
 	    >build/curves/$$bench.txt 2>&1 || { cat build/curves/$$bench.txt; exit 1; }; \
 	done
@@ -134,7 +134,7 @@ plots: extract model doc/plots/core_layout.png
 	done
 	$(PYTHON) -m glass_ear.wake_plot $(foreach corner,$(CURVE_CORNERS),build/curves/power_down_$(corner)/spec/power_down/$(corner)/wake.json)
 	$(PYTHON) -m glass_ear.plots $(foreach corner,$(CURVE_CORNERS),build/curves/$(corner)/spec/curves/$(corner)/curves.json) \
-	  --model-log build/curves/model/spec/model/tt/command.log --two-tone-log build/curves/two_tone/spec/two_tone/tt/command.log \
+	  --model-log build/curves/model/spec/model/tt/command.log --two-tone-log $(foreach return,0v 1v,build/curves/two_tone_$(return)/spec/two_tone_$(return)/tt/command.log) \
 	  --compression-log build/curves/compression.txt
 
 doc/plots/core_layout.png: $(GDS) python/glass_ear/layout_plot.py

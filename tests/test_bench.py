@@ -1,3 +1,4 @@
+import argparse
 import math
 
 import numpy as np
@@ -395,3 +396,26 @@ def test_every_load_and_reset_mends_the_diodes():
     assert mends == 2 * ["altermod xdut.xfollower.xdpw:diodeint rs=0",
                          "altermod xdut.xfollower.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0"]
     assert spice.commands.index("reset") == 2
+
+
+# TWO-TONE RETURNS
+
+def test_two_tone_return_parsed():
+    assert bench.parse_return("1") == 1.0
+    assert bench.parse_return("0") == 0.0
+
+
+@pytest.mark.parametrize("text", ["0.5", "-1", "2"])
+def test_two_tone_return_off_the_board_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        bench.parse_return(text)
+
+
+def test_two_tone_return_garbled_refused():
+    with pytest.raises(ValueError):
+        bench.parse_return("1V")
+
+
+def test_return_only_for_the_two_tone():
+    with pytest.raises(bench.BenchError, match="load return"):
+        bench.run("benches/gain.sp", returns=(0.0,))

@@ -736,10 +736,12 @@ READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kst
 
 # MAIN
 
-def run(deck, codes=None, log=None):
+def run(deck, codes=None, log=None, returns=None):
     name = Path(deck).stem
     if name not in READOUTS and name not in SWEEPS:
         raise BenchError(f"no readout for bench {name}")
+    if returns is not None and name != "two_tone":
+        raise BenchError(f"bench {name} takes no load return")
     title, body, control = read_deck(deck)
     if name in TONE_BENCHES:
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
@@ -789,7 +791,8 @@ def run(deck, codes=None, log=None):
     if name in SWEEPS:
         for line in control:
             spice.command(line)
-        figures = SWEEPS[name](spice, circuit, codes, out)
+        options = {} if returns is None else {"returns": returns}
+        figures = SWEEPS[name](spice, circuit, codes, out, **options)
         out([f"{key} = {value:.6g}" for key, value in figures.items()])
         return figures
 
@@ -815,6 +818,14 @@ def parse_codes(text):
     return tuple(int(value) for value in text.split(",")) if text else None
 
 
+def parse_return(text):
+    """A mixer load return of the two-tone, as the board gives them."""
+    value = float(text)
+    if value not in TWO_TONE_RETURNS_V:
+        raise argparse.ArgumentTypeError(f"the mixer load returns to {' or '.join(f'{v:g}' for v in TWO_TONE_RETURNS_V)} V, not {text}")
+    return value
+
+
 def run_logged(name, action):
     """Runs action(log, folder) in the run's folder, with a non-zero exit for any failed simulation or reading."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
@@ -832,8 +843,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.bench")
     parser.add_argument("deck")
     parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
+    parser.add_argument("--return", dest="returns", type=parse_return, action="append",
+                        help="the two-tone's mixer load return in V, 0 or 1; both when not given")
     args = parser.parse_args(argv)
-    return run_logged("bench", lambda log, folder: run(args.deck, parse_codes(args.codes), log))
+    returns = None if args.returns is None else tuple(args.returns)
+    return run_logged("bench", lambda log, folder: run(args.deck, parse_codes(args.codes), log, returns))
 
 
 if __name__ == "__main__":

@@ -166,12 +166,12 @@ WIDE_LINE = re.compile(r"wide_sweep return_v=(\S+) port_dbm=(\S+) gain_db=(\S+) 
 FIT_LINE = re.compile(r"fit return_v=(\S+) g0=(\S+),(\S+) c3=(\S+),(\S+) law_error_db=\S+")
 
 
-def read_linearity(model_log, two_tone_log, compression_log):
+def read_linearity(model_log, two_tone_logs, compression_log):
     """Compression points, fits and model two-tone lines of the model bench; the transistors' two-tone
     lines and wide compression sweep."""
     try:
         model_text = Path(model_log).read_text()
-        transistor_text = Path(two_tone_log).read_text()
+        transistor_text = "\n".join(Path(log).read_text() for log in two_tone_logs)
         wide_text = Path(compression_log).read_text()
     except OSError as error:
         raise PlotError(f"no linearity log: {error}") from None
@@ -253,7 +253,8 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", type=Path, help="curves.json of each corner, in legend order")
     parser.add_argument("--out", type=Path, default=bench.ROOT / "doc" / "plots")
     parser.add_argument("--model-log", type=Path, required=True, help="the model bench's output at tt")
-    parser.add_argument("--two-tone-log", type=Path, required=True, help="the two_tone bench's output at tt")
+    parser.add_argument("--two-tone-log", type=Path, nargs="+", required=True,
+                        help="the two-tone benches' output at tt, one for each load return")
     parser.add_argument("--compression-log", type=Path, required=True, help="the wide compression sweep at tt")
     args = parser.parse_args(argv)
     try:
