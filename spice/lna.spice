@@ -6,6 +6,7 @@ xcascode RFIN source drain vcas rep VSS cascode
 xcapbank RFIN source CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VSS capbank
 xbias IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 enb VDD VSS bias
 xfollower drain OUT vb4 enb VDD VSS follower
+xtank VDD_RF drain VSS tank
 
 * WIRING BETWEEN CELLS
 * Estimates for the nets that leave the drawn core; the cells' own wiring
@@ -25,13 +26,10 @@ cw_enb enb VSS 20f
 * at the port down to 30 ohm with 1.03 nH
 xls source VSS inductor l=1.6n q=8
 
-* TANK
-* Ld is de-Q'd to a loaded Q near 4 so that a MIM corner detunes it little
+* LOAD INDUCTOR
+* Ld across the tank cell, which de-Qs it to a loaded Q near 4 so that a MIM
+* corner detunes it little
 xld VDD_RF drain inductor l=13n q=8
-* R_q of 3.5 um sets 17.4 dB from RFIN to OUT at tt, the gain that the
-* follower's swing allows for the intercept
-xrq VDD_RF drain VSS sky130_fd_pr__res_high_po_2p85 l=3.5 mult=1
-xct drain VDD_RF sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mult=1
 
 * DECOUPLING
 * Each unit carries its own series poly, so that the on-chip decoupling damps
