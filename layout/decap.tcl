@@ -69,8 +69,8 @@ proc draw_decap {} {
     load decap
 
     # UNITS
-    # 80 um plates would pass both DRC decks, but the kit's generator stops at 30 um, so each
-    # unit is nine 26.55 um plates (12.83 pF, an 80 um unit within 0.6 % at every corner).
+    # The kit's generator stops at 30 um, so each unit is nine 26.55 um plates (12.83 pF,
+    # an 80 um unit within 0.6 % at every corner).
     # VDD_RF takes the two left columns, VDD the right one.
     for {set column 0} {$column < 3} {incr column} {
         set x [expr {$x_first + $column*$pitch}]
@@ -84,6 +84,7 @@ proc draw_decap {} {
     # VDD_RF: 22.5 x 1.73 um, 66 contacts a head. VDD: 30 x 1.71 um, 88 contacts a head.
     # The generator puts each contact row 1.9 um of poly beyond the body, and that poly is
     # counted with the contacts as the heads that the level above carries.
+    # kind, unit column, row, and the plate column that the head lands on
     set units {
         rf 0 low 0 rf 0 high 1
         rf 1 low 0 rf 1 high 1
@@ -106,7 +107,8 @@ proc draw_decap {} {
     }
 
     # RAILS
-    # Metal5 over the poly band and the near rows keeps each rail under 0.03 ohm to its farthest unit.
+    # Metal5 over the poly band and the near rows adds about 0.03 ohm in series with each rail's units,
+    # which the extraction does not see.
     set rail0 [expr {$y_low + 18.5}]
     set rail1 [expr {$y_high - 18.5}]
     layout_paint m5 0 $rail0 175.0 $rail1
