@@ -36,16 +36,14 @@ xld VDD_RF drain inductor l=13n q=8
 * its resonance with the 1 nH bonds near sqrt(L/C). Undamped, the current that
 * rings there returns through the shared ground bond and makes the input
 * negative below the band.
-xesr_rf1 VDD_RF rf1 sky130_fd_pr__res_generic_po w=4.5 l=1.5
-xesr_rf2 VDD_RF rf2 sky130_fd_pr__res_generic_po w=4.5 l=1.5
-xesr_rf3 VDD_RF rf3 sky130_fd_pr__res_generic_po w=4.5 l=1.5
-xesr_rf4 VDD_RF rf4 sky130_fd_pr__res_generic_po w=4.5 l=1.5
-xdrf1 rf1 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
-xdrf2 rf2 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
-xdrf3 rf3 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
-xdrf4 rf4 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
-xesr_dd1 VDD dd1 sky130_fd_pr__res_generic_po w=6 l=1.5
-xesr_dd2 VDD dd2 sky130_fd_pr__res_generic_po w=6 l=1.5
-xdd1 dd1 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
-xdd2 dd2 VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1
+xdecap decap_rf decap_dd VSS decap
+
+* Heads of the units' series poly, which the kit's poly model and LVS leave out.
+* Each head is a row of poly contacts and 1.9 um of poly from the row to the
+* body. The units of a rail are equal branches, so their heads lump exactly:
+* 4 x 2 heads of 66 contacts on VDD_RF, 2 x 2 heads of 88 on VDD.
+rcont_rf VDD_RF heads_rf mrcp1 m=132
+xpoly_rf heads_rf decap_rf sky130_fd_pr__res_generic_po w=22.5 l=3.8 m=4
+rcont_dd VDD heads_dd mrcp1 m=88
+xpoly_dd heads_dd decap_dd sky130_fd_pr__res_generic_po w=30 l=3.8 m=2
 .ends lna

@@ -99,7 +99,7 @@ def open_spice(log=None):
 
 
 # Cells with a layout; under signoff each must come as its extraction
-DRAWN = ("cascode", "capbank", "bias", "tank")
+DRAWN = ("cascode", "capbank", "bias", "tank", "decap")
 
 
 def netlist_views(text):
