@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cascode capbank bias follower
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cascode capbank bias
+DRAWN := cascode capbank bias follower
 GDS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
