@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cascode capbank bias follower tank decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cascode capbank bias tank decap
+DRAWN := cascode capbank bias follower tank decap
 GDS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
