@@ -116,7 +116,7 @@ build/intercepts/%.txt: netlists layout model
 
 # the datasheet's curves, outside CI: the trimmed extracted core at each corner of benches/curves.toml;
 # the PNGs are committed beside their generators
-plots: extract model doc/plots/core_layout.png
+plots: extract model doc/plots/leaf_cells.png
 	@mkdir -p build/curves
 	@for corner in $(CURVE_CORNERS); do \
 	  signoff sim benches/curves.toml curves --corner $$corner --samples 0 --out build/curves/$$corner \
@@ -137,7 +137,7 @@ plots: extract model doc/plots/core_layout.png
 	  --model-log build/curves/model/spec/model/tt/command.log --two-tone-log $(foreach return,0v 1v,build/curves/two_tone_$(return)/spec/two_tone_$(return)/tt/command.log) \
 	  --compression-log build/curves/compression.txt
 
-doc/plots/core_layout.png: $(GDS) python/glass_ear/layout_plot.py
+doc/plots/leaf_cells.png: $(GDS) python/glass_ear/layout_plot.py
 	$(PYTHON) -m glass_ear.layout_plot
 
 clean:

@@ -1,10 +1,10 @@
 follower gain from IN to OUT at 1.575 GHz into the mixer load, returned to 0 V and to 1 V
 
 * SUPPLIES AND BIAS
-* VB from a diode of the bias cell's size, one finger of 5 x 0.5 um fed 2.5 IREF (50 uA at
+* VB from a diode of the bias cell's size, one finger of 5 x 0.5 um fed 2.4 IREF (48 uA at
 * 20 uA). ENB is held low through the board's 1 kohm, so the drain switch is on.
 vdd vdd 0 dc {vdd}
-ivb vdd vb dc {iref*2.5}
+ivb vdd vb dc {iref*2.4}
 xdiode vb vb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 venb enbd 0 dc 0
 renb enbd enb 1k

@@ -32,17 +32,17 @@ proc follower_via_row {y x0 x1} {
 proc draw_follower {} {
     # SIZES
     # M3 in 8 fingers of 7.5 um at L = 0.15 um, contacted at both ends, in its tap ring, which
-    # has metal1 on its right side only; M4 in 60 fingers of 5 um at L = 0.5 um, whose OUT
+    # has metal1 on its right side only; M4 in 62 fingers of 5 um at L = 0.5 um, whose OUT
     # strips carry metal1 over their top 30 % only, to keep OUT's wiring small; MSW in 24
     # fingers of 20 um at L = 0.25 um, turned on its side, its ring's metal1 on top and bottom.
     set m3 {w 7.5 l 0.15 nf 8 guard 1 topc 1 botc 1 min_allc 0 min_effl 0.25 viagl 0 viagr 100 viagt 0 viagb 0}
-    set m4 {w 5 l 0.5 nf 60 guard 0 topc 1 botc 0 viasrc -30}
+    set m4 {w 5 l 0.5 nf 62 guard 0 topc 1 botc 0 viasrc -30}
     set msw {w 20 l 0.25 nf 24 guard 1 topc 1 botc 0 min_allc 0 viagl 100 viagr 100 viagt 0 viagb 0}
     set pitch3 0.54
     set pitch4 0.79
     set pitchw 0.54
 
-    set width 51.0
+    set width 52.6
     set height 22.0
 
     cellname create follower
@@ -54,13 +54,14 @@ proc draw_follower {} {
     # above the row.
     set diff4 1.2                           ;# left edge of M4's diffusion
     set y4 3.61                             ;# origin: the diffusion runs from 0.955 to 5.955
-    set x4 [expr {$diff4 + (60*$pitch4 + 0.29)/2}]
+    set fingers4 [dict get $m4 nf]
+    set x4 [expr {$diff4 + ($fingers4*$pitch4 + 0.29)/2}]
     layout_place follower follower_m4 sky130_fd_pr__nfet_01v8 $m4 $x4 $y4
     set bottom4 [expr {$y4 - 2.655}]
     set top4 [expr {$y4 + 2.345}]
     follower_tap psd psc 0.5 0.245 [expr {$width - 0.5}] 0.655
     layout_paint m1 0 0 $width 0.8
-    for {set k 0} {$k <= 60} {incr k} {
+    for {set k 0} {$k <= $fingers4} {incr k} {
         set x [expr {$diff4 + 0.145 + $k*$pitch4}]
         if {$k % 2 == 0} {
             layout_paint m1 [expr {$x - 0.115}] 0.7 [expr {$x + 0.115}] [expr {$bottom4 + 0.2}]
@@ -80,7 +81,7 @@ proc draw_follower {} {
     # VB bar over the gate contacts, and down the left edge to the bottom on metal2
     set vb0 [expr {$top4 + 0.16}]
     set vb1 [expr {$vb0 + 0.385}]
-    set last_gate [expr {$diff4 + 0.54 + 59*$pitch4}]
+    set last_gate [expr {$diff4 + 0.54 + ($fingers4 - 1)*$pitch4}]
     layout_paint m1 0.3 $vb0 [expr {$last_gate + 0.23}] $vb1
     layout_paint m2 0.3 0 0.7 $vb1
     layout_paint via1 0.37 [expr {$vb0 + 0.06}] 0.63 [expr {$vb1 - 0.06}]

@@ -9,16 +9,26 @@ xfollower drain OUT vb4 enb VDD VSS follower
 xtank VDD_RF drain VSS tank
 
 * WIRING BETWEEN CELLS
-* Estimates for the nets that leave the drawn core; the cells' own wiring
-* comes with their extracted netlists.
+* Estimates for the nets between the drawn cells; each cell's own wiring
+* comes with its extracted netlist.
 cw_rfin RFIN VSS 4f
 cw_source source VSS 4f
-cw_drain drain VSS 8f
+* DRAIN runs from the cascode to the tank and on to the follower's input
+cw_drain drain VSS 14f
 cw_rep rep VSS 10f
 cw_vcas vcas VSS 4f
 * VB4 and ENB run about 100 um from the bias cell to the follower
 cw_vb4 vb4 VSS 10f
 cw_enb enb VSS 20f
+cw_out OUT VSS 15f
+
+* WELL JUNCTIONS OF M3
+* Magic makes no device of them, so they stand here, sized from the follower's
+* drawn wells: the p-well inside the deep n-well is 6.23 x 9.84 um, the deep
+* n-well 8.29 x 11.9 um. The extraction also keeps about 7 fF of linear overlap
+* from OUT to VDD, counted twice with the p-well's junction.
+xdpw OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=61.30 perim=32.14
+xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
 
 * DEGENERATION
 * Ls plus the 0.2 nH ground bond sets the real part of the input. 1.6 nH

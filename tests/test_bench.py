@@ -43,8 +43,14 @@ CELLS_FILE = """* The cells of bench gain
 .subckt bias IREF T0 T1 T2 T3 REP VCAS VB4 VDD VSS
 .ends bias
 * follower
-.subckt follower IN OUT VB VDD VSS
+.subckt follower IN OUT VB ENB VDD VSS
 .ends follower
+* tank
+.subckt tank VDD_RF DRAIN VSS
+.ends tank
+* decap
+.subckt decap VDD_RF VDD VSS
+.ends decap
 """
 
 
@@ -57,20 +63,35 @@ def signoff_environment(monkeypatch, tmp_path, text):
 
 def test_netlist_views():
     views = bench.netlist_views(CELLS_FILE)
-    assert views == {"cascode": "extracted", "capbank": "extracted", "bias": "schematic", "follower": "schematic"}
+    assert views == {"cascode": "extracted", "capbank": "extracted", "bias": "schematic", "follower": "schematic",
+                     "tank": "schematic", "decap": "schematic"}
+
+
+def extracted(text, *cells):
+    for cell in cells:
+        text = text.replace(f"* {cell}\n", f"* {cell}, extracted by Magic\n")
+    return text
 
 
 def test_missing_extraction_fails(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, CELLS_FILE)
-    with pytest.raises(bench.BenchError, match="bias"):
+    with pytest.raises(bench.BenchError, match="bias, follower, tank, decap"):
         bench.corner_from_environment()
 
 
-def test_extracted_core_accepted(monkeypatch, tmp_path):
-    signoff_environment(monkeypatch, tmp_path, CELLS_FILE.replace("* bias\n", "* bias, extracted by Magic\n"))
+@pytest.mark.parametrize("cell", ["bias", "follower", "tank", "decap"])
+def test_each_drawn_cell_must_come_extracted(monkeypatch, tmp_path, cell):
+    others = [name for name in ("bias", "follower", "tank", "decap") if name != cell]
+    signoff_environment(monkeypatch, tmp_path, extracted(CELLS_FILE, *others))
+    with pytest.raises(bench.BenchError, match=f"no extracted netlist of {cell} in"):
+        bench.corner_from_environment()
+
+
+def test_extracted_cells_accepted(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, extracted(CELLS_FILE, "bias", "follower", "tank", "decap"))
     corner = bench.corner_from_environment()
-    assert corner["views"]["bias"] == "extracted"
-    assert corner["views"]["follower"] == "schematic"
+    assert set(corner["views"].values()) == {"extracted"}
+    assert len(corner["views"]) == 6
 
 
 EXTRACTED_CASCODE = """* cascode, extracted by Magic
@@ -419,3 +440,20 @@ def test_two_tone_return_garbled_refused():
 def test_return_only_for_the_two_tone():
     with pytest.raises(bench.BenchError, match="load return"):
         bench.run("benches/gain.sp", returns=(0.0,))
+
+
+def test_well_diodes_at_the_top_level_of_the_macro():
+    lines = """* top
+xdut a b c lna
+.subckt lna OUT VDD VSS
+xfollower drain OUT vb4 enb VDD VSS follower
+xdpw OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=61.30 perim=32.14
+xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
+.ends
+.subckt follower IN OUT VB ENB VDD VSS
+.ends
+""".splitlines()
+    assert bench.well_diode_models(lines) == [
+        "xdut.xdpw:diodeint",
+        "xdut.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+    ]

@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 lab=VD}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l4 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 W=5 L=0.5 nf=1 mult=60 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sink, 60 fingers of the bias cell's 5 x 0.5 um diode at 50 uA: 3 mA against the 3 mA per volt that 300 fF draws at 1.575 GHz} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 W=5 L=0.5 nf=1 mult=62 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, 62 fingers of the bias cell's 5 x 0.5 um diode at 48 uA: 2.98 mA against the 3 mA per volt that 300 fF draws at 1.575 GHz} 60 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=VB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}

@@ -99,7 +99,7 @@ def open_spice(log=None):
 
 
 # Cells with a layout; under signoff each must come as its extraction
-DRAWN = ("cascode", "capbank", "bias", "tank", "decap")
+DRAWN = ("cascode", "capbank", "bias", "follower", "tank", "decap")
 
 
 def netlist_views(text):

@@ -6,38 +6,44 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ("cascode", "capbank", "bias")
+# The decap sits under the five smaller cells
+ROWS = (("cascode", "capbank", "bias", "follower", "tank"), ("decap",))
 GAP_UM = 10.0
 
 
-def core_layout(folder):
-    """The three drawn cells side by side in one layout, each as drawn."""
+def leaf_cells(folder):
+    """The six drawn leaf cells in one layout, each as drawn, in rows from the top."""
     layout = db.Layout()
-    top = layout.create_cell("core")
-    x = 0.0
-    for name in CELLS:
-        path = folder / f"{name}.gds"
-        if not path.is_file():
-            raise SystemExit(f"{path} is missing; run make layout")
-        part = db.Layout()
-        part.read(str(path))
-        cell = layout.create_cell(name)
-        cell.copy_tree(part.cell(name))
-        box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP_UM
+    top = layout.create_cell("leaf_cells")
+    y = 0.0
+    for row in ROWS:
+        x = 0.0
+        height = 0.0
+        for name in row:
+            path = folder / f"{name}.gds"
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing; run make layout")
+            part = db.Layout()
+            part.read(str(path))
+            cell = layout.create_cell(name)
+            cell.copy_tree(part.cell(name))
+            box = cell.dbbox()
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, y - box.top)))
+            x += box.width() + GAP_UM
+            height = max(height, box.height())
+        y -= height + GAP_UM
     return layout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="glass_ear.layout_plot")
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "core_layout.png"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "leaf_cells.png"))
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args(argv)
 
-    layout = core_layout(Path(args.gds))
-    merged = Path(args.gds) / "core.gds"
+    layout = leaf_cells(Path(args.gds))
+    merged = Path(args.gds) / "leaf_cells.gds"
     layout.write(str(merged))
 
     view = lay.LayoutView()

@@ -198,3 +198,35 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: with a note added to MEN's line of the switch table in `layout/core.tcl`, Magic stopped with "can't read size(mholdp)" and wrote no bias GDS.
 - Cause: the table is a braced Tcl list, so `;#` and the words after it were list elements, not a comment. The two notes already there happened to hold a multiple of four words each, so they had only added unused entries to the size array.
 - Fix: the notes stand above the table, and the script stops when the table does not hold four words a device.
+
+## Tank resonance lower once extracted
+- Seen: the tank alone with the lumped 13 nH Ld resonates 2.2 to 2.8 % lower extracted than on its schematic (1.6635 against 1.7055 GHz at tt, `signoff run signoff/tank.toml`). In the amplifier with today's codes held, the ss_hot peak fell from 1.461 to 1.434 GHz and the least GNSS-band gain there from 15.51 to 14.81 dB (a scratch deck of the top level, outside CI).
+- Cause: Magic extracts 30.5 fF of metal4 over metal3 between the MIM's plates, which the kit's MIM model most likely holds already, so the overlap is probably counted twice. This was not proven. DRAIN carries 35.5 fF more than the schematic in all.
+- Fix: none in the cell. The tank's own row takes its limits from the in-circuit GNSS gain, not from the cell's figure, and the tank MIM is resized for the drawn DRAIN load when the macro is drawn.
+
+## Tank MIM's plate strip across the route to R_q
+- Seen: the kit's MIM generator always draws a via3 and metal4 strip for the bottom plate along one side, and there it crossed the metal4 route from R_q's head to the top plate.
+- Fix: the MIM is placed turned by 180 degrees, so the strip lies at the far edge from the ports and from R_q.
+
+## Decoupling heads longer than their contacts
+- Seen: drawn with the kit's poly resistor generator, a VDD_RF unit of 12 x 1.94 um, sized for 16.1 ohm with its contacts counted, came to 23.6 ohm.
+- Cause: the generator leaves 1.9 um of plain poly (48.2 ohm a square) between each contact row and the resistor body. The kit's model simulates the body only, LVS does not compare bodies and the extraction keeps capacitance only, so nothing saw it.
+- Fix: the head poly counts with the contacts. Each VDD_RF unit is 22.5 x 1.73 um with 66 contacts a head, and each VDD unit 30 x 1.71 um with 88, both within 0.1 ohm of the simulated units before (16.27 and 12.16 ohm at tt). The top level carries each rail's heads, the contacts as the kit's `mrcp1` card divided by the count and the head poly as the kit's poly resistor, so the corners move both. Without them the decap cell's own row reads 9.7 to 15.7 ohm against 7.5 ohm.
+
+## Decoupling MIM past the generator's size
+- Seen: the top level's 80 um units are beyond the kit's MIM generator, which allows 30 um a side at most. Neither DRC deck checks a largest size.
+- Fix: each unit is a 3 x 3 array of 26.55 um plates, 12.83 pF against 12.85 pF at tt. The gaps between plates make the cell 267 x 178 um against the floorplan's 250 x 170 um.
+
+## Metal4 spacing at the decoupling's plate ties
+- Seen: DRC failed on met4.5b (the 0.4 um spacing next to metal4 wider than 3 um) where via4 ties stood in the gaps between rows of plates.
+- Cause: the generator leaves only narrow metal4 strips there, and the ties widened the metal4 beside the plates.
+- Fix: the ties stand on the top plates of the row next to the rails.
+
+## Sink diode fed from the SREF mirror
+- Seen: the follower's sink in 60 fingers of 5 um needs its bias diode redrawn as one 5 um finger fed 50 uA, and the SREF mirror gave 10 uA from five PMOS units over a diode of two. Fifty microamps at the same unit current needs 25 units, and the mirror's free slots hold 13.
+- Fix: the SREF diode is one unit at 4 uA and the sink's mirror twelve units, 48 uA, in the SREF segment of both mirror rows with one dummy at its centre. M4 has 62 fingers, which keeps the sink at 2.98 mA at tt. The diode stands in the Vcas stack's row, 5 um tall through the track band, with drain and gate joined above the diffusion.
+
+## OUT's wiring in the drawn follower
+- Seen: the first drawn follower carried 88 fF of wiring at OUT, beside the mixer's 300 fF (`signoff run signoff/follower.toml`).
+- Cause: metal1 ran the whole height of M4's 30 OUT strips, and the OUT bus over them was wide.
+- Fix: the OUT strips carry metal1 over their top 30 % only, and the bus is 1.2 um of metal2 under metal3, which brought OUT to 68 fF. Most of what is left is built into M4's fingers.
