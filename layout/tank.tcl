@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] helpers.tcl]
 # TANK
 proc draw_tank {} {
     set length 3.5          ;# R_q body, as in the schematic
-    set cx 10.13            ;# MIM centre, its bottom plate at the left edge
-    set cy 11.4             ;# bottom plate 2 um above the port edge
+    set side 17.9           ;# MIM, as in the schematic
+    set half [expr {$side/2}]
+    set cx [expr {$half + 0.93}]    ;# MIM centre, its bottom plate at the left edge
+    set cy [expr {$half + 2.2}]     ;# bottom plate 2 um above the port edge
     set rx 24.0             ;# R_q centre, its ring 1.5 um clear of the bottom plate
     set ry 9.0
     set width 26.8
@@ -15,12 +17,12 @@ proc draw_tank {} {
     # MIM
     # Turned by 180 degrees, so that the generator's bottom-plate strip on metal4 lies at the
     # left, away from the ports and from the route to R_q.
-    layout_place tank tank_mim sky130_fd_pr__cap_mim_m3_1 {w 18.4 l 18.4} $cx $cy 180
-    set plate_left [expr {$cx - 8.275}]     ;# top plate on metal4
-    set plate_right [expr {$cx + 9.735}]
-    set plate_bottom [expr {$cy - 9.005}]
-    set bottom_right [expr {$cx + 10.13}]   ;# bottom plate on metal3
-    set bottom_low [expr {$cy - 9.4}]
+    layout_place tank tank_mim sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] $cx $cy 180
+    set plate_left [expr {$cx - $half + 0.925}]     ;# top plate on metal4
+    set plate_right [expr {$cx + $half + 0.535}]
+    set plate_bottom [expr {$cy - $half + 0.195}]
+    set bottom_right [expr {$cx + $half + 0.93}]    ;# bottom plate on metal3
+    set bottom_low [expr {$cy - $half - 0.2}]
 
     # R_Q
     # The generator's ring taps the substrate around the body, and its heads are on metal1.

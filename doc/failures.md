@@ -202,7 +202,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Tank resonance lower once extracted
 - Seen: the tank alone with the lumped 13 nH Ld resonates 2.2 to 2.8 % lower extracted than on its schematic (1.6635 against 1.7055 GHz at tt, `signoff run signoff/tank.toml`). In the amplifier with today's codes held, the ss_hot peak fell from 1.461 to 1.434 GHz and the least GNSS-band gain there from 15.51 to 14.81 dB (a scratch deck of the top level, outside CI).
 - Cause: Magic extracts 30.5 fF of metal4 over metal3 between the MIM's plates, which the kit's MIM model most likely holds already, so the overlap is probably counted twice. This was not proven. DRAIN carries 35.5 fF more than the schematic in all.
-- Fix: none in the cell. The tank's own row takes its limits from the in-circuit GNSS gain, not from the cell's figure, and the tank MIM is resized for the drawn DRAIN load when the macro is drawn.
+- Fix: the tank MIM went from 18.4 to 17.9 um a side. The extracted tank alone then resonates at 1.709 GHz at tt (1.7055 GHz on the first schematic), and the least GNSS-band gain at ss_hot read 15.64 dB (`signoff sim signoff/lna.toml gnss --corner ss_hot` on the six extracted cells, outside CI). The tank's own row takes its limits from the in-circuit GNSS gain, not from the cell's figure. The macro's wiring will move the resonance again.
 
 ## Tank MIM's plate strip across the route to R_q
 - Seen: the kit's MIM generator always draws a via3 and metal4 strip for the bottom plate along one side, and there it crossed the metal4 route from R_q's head to the top plate.
