@@ -230,3 +230,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: the first drawn follower carried 88 fF of wiring at OUT, beside the mixer's 300 fF (`signoff run signoff/follower.toml`).
 - Cause: metal1 ran the whole height of M4's 30 OUT strips, and the OUT bus over them was wide.
 - Fix: the OUT strips carry metal1 over their top 30 % only, and the bus is 1.2 um of metal2 under metal3, which brought OUT to 68 fF. Most of what is left is built into M4's fingers.
+
+## A planted fault that no longer applied
+- Seen: the CI run of 327d01f failed in the lna configuration's fault check, because the patch of `bias_mirror_ratio` no longer applied to `layout/bias.tcl`.
+- Cause: the SREF segment of the PMOS mirror's rows had been redrawn for the sink's 48 uA, and the patch's context held the old rows.
+- Fix: the patch was made again against the new rows and still drops the top row's 24 replica units. Each patch under `tests/faults/` was then dry-run against the tree, and the patched bias cell is DRC and LVS clean. A change to a file that a planted fault patches is now followed by that dry run.
