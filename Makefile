@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_high_vdd tt_rc_low tt_rc_high
 CROSSING_BENCHES := bias tone capbank power_down
+CELL_CROSSING_BENCHES := follower_gain tank_resonance decap_impedance
 CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 INTERCEPT_CORNERS := ss_hot ss_cold ff_cold
 export PYTHONPATH := $(CURDIR)/python
@@ -89,14 +90,19 @@ times:
 $(BENCHES:%=bench-%): bench-%: extract
 	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,3
 
-# the crossing runs, outside CI: each bench of CROSSING_BENCHES at each condition of
-# benches/crossings.toml; make -j4 crossings runs them side by side
-crossings: $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner).%.txt))
-	@cat $^ | grep -E "^($(subst $(eval) ,|,$(CROSSING_BENCHES))) "
+# the crossing runs, outside CI: each trimmed bench of CROSSING_BENCHES (benches/crossings.toml)
+# and each drawn cell's own bench (benches/cell_crossings.toml) at each condition of
+# benches/crossing_corners.toml; make -j4 crossings runs them side by side
+crossings: $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner).%.txt) \
+  $(CELL_CROSSING_BENCHES:%=build/crossings/$(corner).%.txt))
+	@cat $^ | grep -E "^($(subst $(eval) ,|,$(CROSSING_BENCHES) $(CELL_CROSSING_BENCHES))) "
+
+crossing_config = $(if $(filter $(1),$(CELL_CROSSING_BENCHES)),benches/cell_crossings.toml,benches/crossings.toml)
 
 build/crossings/%.txt: netlists layout
 	@mkdir -p $(@D)
-	signoff sim benches/crossings.toml $(lastword $(subst ., ,$*)) --corner $(firstword $(subst ., ,$*)) --samples 0 \
+	signoff sim $(call crossing_config,$(lastword $(subst ., ,$*))) $(lastword $(subst ., ,$*)) \
+	  --corner $(firstword $(subst ., ,$*)) --samples 0 \
 	  --out build/crossings/$* >$@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q "^$(lastword $(subst ., ,$*)) $(firstword $(subst ., ,$*)):" $@.log \
 	  || { echo "no figures from $(lastword $(subst ., ,$*)) at $(firstword $(subst ., ,$*))"; exit 1; }
