@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 280 380 0 0 {name=l62 lab=VCAS}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l64 lab=VSS}
 T {FOLLOWER SINK GATE} 800 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=5 L=0.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=M4D W=5 L=0.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one finger of M4's 5 x 0.5 um, so the sink's 62 fingers give 2.98 mA. Wide fingers keep the extracted follower near 90 devices} 860 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l65 lab=VB4}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l66 lab=VB4}

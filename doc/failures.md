@@ -234,4 +234,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## A planted fault that no longer applied
 - Seen: the CI run of 327d01f failed in the lna configuration's fault check, because the patch of `bias_mirror_ratio` no longer applied to `layout/bias.tcl`.
 - Cause: the SREF segment of the PMOS mirror's rows had been redrawn for the sink's 48 uA, and the patch's context held the old rows.
-- Fix: the patch was made again against the new rows and still drops the top row's 24 replica units. Each patch under `tests/faults/` was then dry-run against the tree, and the patched bias cell is DRC and LVS clean. A change to a file that a planted fault patches is now followed by that dry run.
+- Fix: the patch was made again against the new rows and still drops the top row's 24 replica units. Each patch under `tests/faults/` was then dry-run against the tree, and the patched bias cell is DRC and LVS clean.
+
+## Sink diode's series resistance left at one finger's
+- Seen: on the schematic views the VDD current at tt read 3.915 mA against 3.744 mA extracted, and the follower's M3 carried 3.573 mA (`signoff sim benches/curves.toml branches --corner tt --schematic`, outside CI).
+- Cause: the sink's diode M4D was widened from 1 to 5 um with its nrd and nrs left at 0.29 squares, the figure of a 1 um finger. The schematic's diode then had five times the source and drain resistance of a sink finger, which needs more gate voltage for its 48 uA and pushed the 62 sink fingers about 5 % above their ratio. The extraction takes its devices from the layout, so the signed-off figures did not see it.
+- Fix: nrd and nrs of 0.058, as for the sink's 5 um fingers. The schematic views then read 3.742 mA from VDD and 3.401 mA in M3.
