@@ -157,7 +157,7 @@ Two changes to the plan's Model section came from the model bench's own runs. Th
 Third review
 ------------
 
-The third plan added the power-down mode, the GNSS-wide band mode, the whole macro drawn with its LEF, a guard value for the trim's readings and a budget for the sign-off time. Its review found four faults. R15 and R16 belong to the power-down mode, which is built, R17 to the sign-off time and R18 to the drawn follower. The follower is not drawn yet and stands in ``signoff/pending`` under ``follower``, so R18's fix is only partly in place. Figures come from the CI run of 2897528 (``.ci/run`` on a clean clone, 8 cores, every cell extracted but the follower, which is a schematic) unless a line says otherwise.
+The third plan added the power-down mode, the GNSS-wide band mode, the whole macro drawn with its LEF, a guard value for the trim's readings and a budget for the sign-off time. Its review found four faults. R15 and R16 belong to the power-down mode, R17 to the sign-off time and R18 to the drawn follower, and all four are built. The figures of R15 to R17 come from the CI run of 2897528 (``.ci/run`` on a clean clone, 8 cores, every cell extracted but the follower). Those of R18 come from the CI run of a70d0c9, with all six leaf cells extracted. A line that names another run says so.
 
 .. list-table::
    :header-rows: 1
@@ -186,5 +186,53 @@ The third plan added the power-down mode, the GNSS-wide band mode, the whole mac
    * - R18
      - Magic makes no device of M3's two well junctions, so the drawn follower would fail LVS on the schematic's diodes, and its extraction would keep about 10 fF of linear overlap at OUT in place of 33 fF of nonlinear junction.
      - blocks the follower's LVS, costs intercept margin
-     - Not built yet. The diodes stay in the follower's schematic until the follower is drawn, when they move to the SPICE top level at OUT and VDD, sized from the drawn well. Every transistor run now sets their cards' series resistance to 0, because ngspice divides the kit's 900e-12 by the area to about 1e-11 ohm and then holds KCL to microamps only (failure notes).
-     - Open under ``follower`` in ``signoff/pending``, with the follower's LVS and two_tone at tt on the extracted follower.
+     - The follower's schematic holds neither diode nor any wire load. The SPICE top level carries the p-well to deep n-well junction from OUT to VDD at the drawn p-well's 61.30 um2 and 32.14 um (6.23 x 9.84 um), and the deep n-well to substrate junction from VSS to VDD at 98.65 um2 and 40.38 um (8.29 x 11.9 um). The extraction still keeps about 7 fF of linear overlap from OUT to VDD, which the diode counts again (an estimate from Magic's tech file, not measured). Every transistor run sets the diodes' series resistance to 0, because ngspice divides the kit's 900e-12 by the area to about 1e-11 ohm and then holds KCL to microamps only (failure notes).
+     - The follower's LVS in ``signoff/follower.toml``, which matches with no diode (CI). ``two_tone_0v`` and ``two_tone_1v`` at tt on the extracted follower with both diodes in the simulated netlist: -11.66 and -12.72 dBm against -14 dBm, and the model's ``iip3`` -13.07 dBm (CI run of a70d0c9).
+
+Macro floorplan review
+----------------------
+
+The plan's macro floorplan and wiring budgets were reviewed once the sign-off time was inside the aim. R19 and R21 belong to the leaf cells, which are drawn. R20 belongs to the macro's wiring and stands in ``signoff/pending`` under ``glass_ear``. Figures come from the CI run of a70d0c9 unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Magic extracts every finger. M3's 30 fingers and M4's 300 units would take the simulated core from 630 to about 1,000 devices, two_tone from 725 s to about 1,070 s, and CI to about 2,180 s before the power-down and GNSS benches.
+     - costs the time aim
+     - M4 is 62 fingers of 5 um and its diode in the bias cell one finger of the same size fed 48 uA, from twelve units of the SREF mirror over a one-unit diode at 4 uA. M3 is 8 fingers of 7.5 um contacted at both ends, 39 ohm of gate against its 1/gm of 45 ohm at tt. MSW is 24 fingers of 20 um. The follower extracts to 94 devices and the six cells to 797, of which 54 are the decoupling's MIM plates. two_tone is split by the mixer load's return into ``two_tone_0v`` and ``two_tone_1v``, each with its own row at -14 dBm, and the model's goal is taken against the worse.
+     - Before the follower's layout went into ``signoff/lna.toml``, one two_tone run (1 V return) and one model run at tt took 313 s and 318 s side by side, with the follower, tank and decoupling extracted (``signoff sim`` on a copy of the configuration with the follower's layout, on the tree that became c8b1a2b, tank MIM still 18.4 um). Against that, the CI run of 2897528 took 598 s for the two-tone with both returns and 305 s for the model at tt. The run times of the CI run of a70d0c9 are in the README.
+   * - R20
+     - The tank's circulating current flows through Ld, the DRAIN and VDD_RF ports and the tank. Two ohms there cost 0.36 dB of gain at every corner, and the extraction keeps capacitance only, so no bench would see it.
+     - costs gain margin, most of gnss_gain's at ss_hot
+     - Not built yet. The tank cell brings DRAIN and VDD_RF side by side to one edge, and its own part of the loop is 0.026 ohm of metal3 and metal4 with no via. The macro will place it at Ld's terminals and carry the loop's drawn resistance in the SPICE top level.
+     - Open under ``glass_ear`` in ``signoff/pending``.
+   * - R21
+     - The kit's generic poly model has no term for the heads, while a poly contact is 145 ohm at tt, so the decoupling's series poly would be drawn at 2.4 times its simulated value and damp the supply far less, unseen by LVS and by the extraction.
+     - costs supply damping, unseen by every check
+     - Each series poly is sized with its heads counted, and a head holds its contacts and the 1.9 um of poly that the kit's generator draws between the contacts and the body. A VDD_RF unit is 22.5 x 1.73 um with 66 contacts a head, a VDD unit 30 x 1.71 um with 88, 16.28 and 12.17 ohm at tt. The SPICE top level carries each rail's heads, lumped exactly because a rail's units are equal: the kit's ``mrcp1`` card at m = 132 and 88, and 3.8 um of the kit's poly resistor at m = 4 and 2. The corners move both.
+     - The decap configuration's row ``rf_supply_peak``, the largest VDD_RF impedance from 0.1 to 3 GHz through the 1 nH bond with the heads, 4.69 to 6.56 ohm against 7.5 ohm (CI). On the same extracted cell without the heads it read 9.7 to 15.7 ohm, and with units drawn as R21 describes 8.3 ohm at tt and 10.5 ohm at ss_hot (decks by hand, outside CI). The gain, s11 and kstab rows at every corner with the heads in the simulated netlist (CI).
+
+Power-down leakage
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The kit's PMOS at L = 0.15 um leaks about 31 nA for each um of width at ff, 85 C and 1.98 V. A drain switch of 150 um at that length leaks 4.7 uA into the follower there, while the four sign-off corners pass.
+     - blocks pd_current at the leakage crossing
+     - MSW is 24 x 20 um at L = 0.25 um, which dropped 44 mV at ss_hot with the sink on (a plain deck on the follower's schematic at commit 2897528, outside CI), and every PMOS that is off in power-down has L = 0.25 um or more.
+     - ``pd_current`` at every corner, 0.46 to 0.97 nA (CI). The leakage crossing read 1.81 nA with all six cells extracted (``make -j4 crossings`` on commit 4d11091, whose circuit is that of a70d0c9, outside CI).

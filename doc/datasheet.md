@@ -8,7 +8,7 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
  board                                       | glass-ear (SPICE top "lna")
  50 ohm   20 pF    Lg 20 nH, Q 30            |                          VDD_RF
  290 K --||------/\/\/---+--- RFIN ----------+---+                        |
-                         |                   |   |                  Ld 13 nH || R_q, tank MIM
+                         |                   |   |                  Ld 13 nH || tank (R_q, MIM)
                      Cpad 100 fF             | +-+--------+               |
                                              | | cascode  |--- drain -----+--- follower --- OUT
                                              | | M1, M2   |                  M3 body tied,   |
@@ -17,7 +17,7 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
                                              |   Ls 1.6 nH, Q 8 ---- VSS --- 0.2 nH bond
  IREF 20 uA ---> bias: IREF switch, 4-bit DAC, PMOS mirror, sink reference, Vcas stack ---> replica MB/MBc ---> R_B ---> M1 gate
  EN, BIAS_TRIM[3:0], CAP_TRIM[3:0] ---> bias (EN inverter, pull-downs), capbank, follower (drain switch)
- VDD, VDD_RF through 1 nH bonds
+ VDD, VDD_RF through 1 nH bonds, each decoupled on chip by MIM units with their own series poly (decap)
 ```
 
 ## Pins
@@ -25,7 +25,7 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input pad, the die side of Lg |
-| OUT | output | to the mixer, DC coupled, 0.60 to 1.01 V over the corners with the load returned to 0 V (model bench, CI run of 2897528). Not driven in power-down |
+| OUT | output | to the mixer, DC coupled, 0.63 to 1.06 V over the corners with the load returned to 0 V (model bench, CI run of a70d0c9). Not driven in power-down |
 | IREF | input | 20 uA reference current into the macro. Cut by a series switch in power-down, so the reference runs out of compliance |
 | EN | input | high: amplifier on, low: every branch off. Static CMOS level in the VDD domain |
 | BIAS_TRIM0..3 | input | cascode current trim, binary, static CMOS levels, bit 0 the LSB |
@@ -47,11 +47,11 @@ glass-ear is a low-noise amplifier hard macro for the GPS L1 signal at 1.57542 G
 
 | Mode | EN | CAP_TRIM | Band | Current at tt |
 |---|---|---|---|---|
-| L1 (default) | high | L1 code | 1.565 to 1.585 GHz | 3.68 mA from VDD, 2.50 mA from VDD_RF, 20.0 uA into IREF |
+| L1 (default) | high | L1 code | 1.565 to 1.585 GHz | 3.74 mA from VDD, 2.50 mA from VDD_RF, 20.0 uA into IREF |
 | GNSS | high | GNSS code | 1.559 to 1.610 GHz (BeiDou B1I, Galileo E1, GPS L1, GLONASS G1) | as L1 |
-| Power-down | low | held | none | 0.51 nA from VDD, VDD_RF and IREF together |
+| Power-down | low | held | none | 0.53 nA from VDD, VDD_RF and IREF together |
 
-The currents at tt come from the power and power_down benches in the CI run of 2897528, on the extracted core.
+The currents at tt come from the power and power_down benches in the CI run of a70d0c9, with all six leaf cells extracted.
 
 The chip keeps one cap code for each band mode and writes the one it needs. The bias code is the same in both. In power-down OUT is not driven, and the chip's reference may stay on, because the macro cuts its IREF pin.
 
@@ -61,33 +61,34 @@ After EN rises the cascode current is within 5 % of its settled value in at most
 
 ## Results
 
-Every figure is taken after the trim, with EN high but for the power-down rows. The table gives the least and greatest value over the four corners of the specification (tt; ss at 85 C and at -40 C with 1.62 V and passives high; ff at -40 C with 1.98 V and passives low) and the typical one. The figures come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit 2897528. In the column View, "extracted" means that the cascode, the bank and the bias cell are their Magic extraction with capacitance only, while the follower, the inductors, R_q, the tank MIM and the decoupling are schematics. "Model" means the Verilog-A model fitted at that corner.
+Every figure is taken after the trim, with EN high but for the power-down rows. The table gives the least and greatest value over the four corners of the specification (tt; ss at 85 C and at -40 C with 1.62 V and passives high; ff at -40 C with 1.98 V and passives low) and the typical one. The figures come from the CI run (`.ci/run` on a clean clone, `signoff run` on every configuration) of commit a70d0c9. In the column View, "extracted" means that all six leaf cells (cascode, cap bank, bias, follower, tank and decoupling) are their Magic extraction with capacitance only, with Ls, Ld, M3's well junctions, the decoupling's poly heads and estimated loads for the nets between cells in the SPICE top level. "Model" means the Verilog-A model fitted at that corner.
 
 | Row | Limit | Min | Typ (tt) | Max | View |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.13 | 1.48 | 1.87 | extracted |
-| Gain, RFIN to mixer load (dB) | at least 14 | 16.11 | 17.42 | 17.42 | extracted |
-| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -27.1 | -22.0 | -21.4 | extracted |
-| Rollett K, 0.1 to 10 GHz | above 1 | 2.10 | 2.24 | 2.37 | extracted |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.65 | 0.65 | 0.70 | extracted |
+| NF at 1.575 GHz (dB) | at most 4.0 (stretch 2.8, tt) | 1.12 | 1.48 | 1.87 | extracted |
+| Gain, RFIN to mixer load (dB) | at least 14 | 16.25 | 17.40 | 17.53 | extracted |
+| S11, 1.565 to 1.585 GHz (dB) | at most -10 | -29.4 | -22.4 | -20.9 | extracted |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.89 | 2.20 | 2.23 | extracted |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.66 | 0.66 | 0.73 | extracted |
 | Cascode current (mA) | 2.35 to 2.65 | 2.465 | 2.495 | 2.520 | extracted |
-| Cascode current, 20 mismatch samples at tt (mA) | 2.35 to 2.65 | 2.473 | | 2.541 | extracted |
-| Tone gain after power-up (dB) | at least 14 | 16.01 | 17.34 | 17.34 | extracted |
-| Tone gain, 20 mismatch samples at tt (dB) | at least 14 | 17.23 | | 17.51 | extracted |
-| Power (mW) | at most 12, tt | | 11.16 | | extracted |
-| IIP3 of the model, worse load return (dBm) | at least -14, tt | | -12.25 | | model |
+| Cascode current, 20 mismatch samples at tt (mA) | 2.35 to 2.65 | 2.460 | | 2.537 | extracted |
+| Tone gain after power-up (dB) | at least 14 | 16.15 | 17.32 | 17.43 | extracted |
+| Tone gain, 20 mismatch samples at tt (dB) | at least 14 | 17.18 | | 17.35 | extracted |
+| Power (mW) | at most 12, tt | | 11.27 | | extracted |
+| IIP3 of the model, worse load return (dBm) | at least -14, tt | | -13.07 | | model |
 | Model gain against the transistors at 1.575 GHz (dB) | at most 1 | 0.09 | 0.10 | 0.10 | model, extracted |
-| Two-tone IIP3 of the transistors, worse load return (dBm) | at least -14, tt (project row) | | -11.98 | | extracted |
-| Model IIP3 less the transistors' (dB) | -1.5 to 1.5, tt (project goal) | | -0.27 | | model, extracted |
+| Two-tone IIP3 of the transistors, load to 0 V (dBm) | at least -14, tt (project row) | | -11.66 | | extracted |
+| Two-tone IIP3 of the transistors, load to 1 V (dBm) | at least -14, tt (project row) | | -12.72 | | extracted |
+| Model IIP3 less the transistors' worse (dB) | -1.5 to 1.5, tt (project goal) | | -0.34 | | model, extracted |
 | Bank span against mid-code Ct (%) | at least 40 (project row) | 50.2 | 56.9 | 62.9 | extracted |
-| GNSS band S11, 1.559 to 1.610 GHz, worst (dB) | at most -10 (project row) | -23.7 | -20.4 | -19.5 | extracted |
-| GNSS band gain, least (dB) | at least 14 (project row) | 15.49 | 17.18 | 17.18 | extracted |
-| GNSS band NF, worst (dB) | at most 4 (project row) | 1.15 | 1.51 | 1.92 | extracted |
-| Power-down current, worse load return (nA) | at most 1000 (project row) | 0.45 | 0.51 | 1.09 | extracted |
+| GNSS band S11, 1.559 to 1.610 GHz, worst (dB) | at most -10 (project row) | -22.8 | -20.2 | -18.8 | extracted |
+| GNSS band gain, least (dB) | at least 14 (project row) | 15.64 | 17.15 | 17.15 | extracted |
+| GNSS band NF, worst (dB) | at most 4 (project row) | 1.14 | 1.51 | 1.92 | extracted |
+| Power-down current, worse load return (nA) | at most 1000 (project row) | 0.46 | 0.53 | 0.97 | extracted |
 | Wake-up to 5 % of the cascode current (us) | at most 3 (project row) | 2.26 | 2.44 | 2.79 | extracted |
 | Gain at EN + 3 us against settled (dB) | -0.5 to 0.5 (project row) | -0.08 | -0.04 | -0.02 | extracted |
 
-The trim picks bias code 7 and cap code 3 at tt, 10 and 2 at ss_hot, 12 and 2 at ss_cold, and 4 and 5 at ff_cold. The GNSS cap code is the same but at ff_cold, where it is 4. The 20 mismatch samples at tt picked bias codes 6 to 10. The power-down current is at most 1.92 nA at the leakage crossing (ff, 85 C, 1.98 V), from `make -j4 crossings` on commit 1af3447, outside CI.
+The trim picks bias code 7 and cap code 3 at tt, 10 and 2 at ss_hot, 12 and 2 at ss_cold, and 4 and 5 at ff_cold. The GNSS cap code is the same but at ff_cold, where it is 4. The 20 mismatch samples at tt picked bias codes 6 to 10. The power-down current is at most 1.81 nA at the leakage crossing (ff, 85 C, 1.98 V), from `make -j4 crossings` on commit 4d11091, whose circuit is that of a70d0c9, outside CI.
 
 ### Linearity
 
@@ -95,14 +96,14 @@ The follower sets most of the distortion, because its load current is mostly cap
 
 | Figure at tt | Load to 0 V | Load to 1 V | View |
 |---|---|---|---|
-| Two-tone IIP3, transistors (dBm) | -11.07 | -11.98 | extracted |
-| IIP3 of the fitted c3 (dBm) | -11.27 | -12.22 | extracted, fit |
-| Two-tone IIP3 of the model (dBm) | -11.29 | -12.25 | model |
-| Input 1 dB compression point (dBm) | -21.9 | -22.9 | extracted |
+| Two-tone IIP3, transistors (dBm) | -11.66 | -12.72 | extracted |
+| IIP3 of the fitted c3 (dBm) | -11.91 | -13.04 | extracted, fit |
+| Two-tone IIP3 of the model (dBm) | -11.93 | -13.07 | model |
+| Input 1 dB compression point (dBm) | -21.9 | -22.9 | extracted core, schematic follower (commit 0ca7c1b) |
 
-The transistor two-tone drives 1.570 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port, lets each level settle 20 ns from the operating point and reads IM3 from one DFT over the 100 ns beat. Its IM3 lines rise 3.12 to 3.15 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at tt, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.0005 dB. These figures come from the CI run of commit 2897528. The 1 dB compression points come from the wide compression sweep that `make plots` runs at tt after the trim (trapezoidal rule, 10 ps step), outside CI, on the code of commit 0ca7c1b, before the power-down switches, and the sweep was not run again.
+The transistor two-tone drives 1.570 and 1.580 GHz at -40 and -36 dBm a tone from the 50 ohm port, lets each level settle 20 ns from the operating point and reads IM3 from one DFT over the 100 ns beat. Each load return is its own run. Its IM3 lines rise 3.14 to 3.19 dB for each dB of input. The model takes a complex c3 from a transistor compression sweep at tt, with five amplitudes that put 0.17 to 0.3 V peak at OUT. Over that window the gain follows G0 (1 + c3 A^2) within 0.0008 dB. These figures come from the CI run of commit a70d0c9, with all six cells extracted. The 1 dB compression points come from the wide compression sweep that `make plots` runs at tt after the trim (trapezoidal rule, 10 ps step), outside CI, on the code of commit 0ca7c1b, before the power-down switches and with the follower, tank and decoupling as schematics, and the sweep was not run again.
 
-The specification sets IIP3 at typical only, so sign-off runs the compression sweep at tt alone. `make -j3 intercepts` runs it at the other corners, outside CI. On commit 2897528 it gave, for the model's two-tone run with the load to 0 V / 1 V, -12.57 / -13.73 dBm at ss_hot, -13.21 / -14.56 dBm at ss_cold and -10.08 / -10.58 dBm at ff_cold, with the gain within 0.0018 dB of the A^2 law. At ss_cold with the 1 V return that is below -14 dBm.
+The specification sets IIP3 at typical only, so sign-off runs the compression sweep at tt alone. `make -j3 intercepts` runs it at the other corners, outside CI. On the tree of a70d0c9 it gave, for the model's two-tone run with the load to 0 V / 1 V, -13.08 / -14.46 dBm at ss_hot, -13.85 / -15.44 dBm at ss_cold and -9.90 / -10.65 dBm at ff_cold, with the gain within 0.0026 dB of the A^2 law. At ss_hot and ss_cold with the 1 V return that is below -14 dBm. The drawn follower's wiring at OUT costs about 0.7 dB of intercept against its schematic (README, failure notes).
 
 ## Curves
 
@@ -126,41 +127,44 @@ The trim is done once per part at test, with the part powered and the 20 uA refe
 2. With that bias code set, read S11 over the band of each mode at each of the 16 cap codes (1.565 to 1.585 GHz for L1 at 5 points, 1.559 to 1.610 GHz for GNSS at 18 points), and keep for each mode the code whose worst in-band S11 is lowest, the lower code on a tie.
 3. Write the bias code and the cap code of each mode into the chip's trim register, which holds BIAS_TRIM and CAP_TRIM static.
 
-Each reading starts from a guard value that no circuit gives (-1e99 A, +999 dB) and is replaced by its measurement. A reading that is missing, failed, given twice for one code, drifting or unreadable, or that still holds its guard value, stops the procedure, and a pick at either end of a range is reported. Two codes that read the same current are kept, because a broken DAC gives them, and the bias row then judges the current of the code picked. A bias code steps the current by 3.75 % of nominal by design, and by at most 4.38 % of the current from code 2 up (the bias configuration's dac_step row). A cap code steps Ct by 8.80 to 13.88 fF for each unit of its weight over the corners (the capbank configuration's unit_step row). Both figures come from the extracted cells in the CI run of commit 2897528. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
+Each reading starts from a guard value that no circuit gives (-1e99 A, +999 dB) and is replaced by its measurement. A reading that is missing, failed, given twice for one code, drifting or unreadable, or that still holds its guard value, stops the procedure, and a pick at either end of a range is reported. Two codes that read the same current are kept, because a broken DAC gives them, and the bias row then judges the current of the code picked. A bias code steps the current by 3.75 % of nominal by design, and by at most 4.38 % of the current from code 2 up (the bias configuration's dac_step row). A cap code steps Ct by 8.80 to 13.88 fF for each unit of its weight over the corners (the capbank configuration's unit_step row). Both figures come from the extracted cells in the CI run of commit a70d0c9. The procedure is `python/glass_ear/trim.py`, with its unit tests in `tests/test_trim.py`.
 
 ## Layout
 
-The cascode, the cap bank and the bias cell are drawn in one Magic script, `layout/core.tcl`. Ls, Ld, R_q, the tank MIM, the decoupling and the follower stay outside the drawn core. Each drawn cell passes DRC and LVS in its own configuration (CI run of commit 2897528).
+All six leaf cells are drawn, each by its own Magic script in `layout/` on the shared procedures of `layout/helpers.tcl`. Ls and Ld stay lumped models outside the cells. Each cell passes DRC in the kit's KLayout deck and in Magic, and LVS, in its own configuration, and meets its own row at every corner (CI run of commit a70d0c9). The cells are not yet placed in one macro cell, so there is no LEF yet.
 
-| Cell | Area (um2, LVS check) | Matching |
-|---|---|---|
-| cascode | 663 | M1 and the replica in one finger row, the replica at the centre, dummies at both ends, M2 and MBc directly above |
-| capbank | 2899 | 15 equal MIM units inside a ring of dummies, each switch beside its unit |
-| bias | 8646 | the DAC's unit devices in one common-centroid array with dummies; the power-down switches in one row beside the mirror |
+| Cell | Area (um2, LVS check) | Drawn choices | Own row, extracted, four corners |
+|---|---|---|---|
+| cascode | 663 | M1 and the replica in one finger row, the replica at the centre, dummies at both ends, M2 and MBc directly above | replica ratio 10.72 to 10.82 (10.09 to 11.16) |
+| capbank | 2899 | 15 equal MIM units inside a ring of dummies, each switch beside its unit | step of each bit over its weight 8.80 to 13.88 fF (7.5 to 14) |
+| bias | 8646 | the DAC's unit devices in one common-centroid array with dummies; the PMOS mirror in two interleaved rows; the power-down switches in one row beside the mirror | largest DAC step 4.38 % (at most 5), least 2.95 % (at least 1) |
+| follower | 1157 | M3 in 8 fingers of 7.5 um in its own p-well over deep n-well; the sink in 62 fingers of 5 um; the drain switch in 24 fingers of 20 um | gain into the mixer load -2.09 to -1.86 dB (at least -2.3) |
+| tank | 544 | R_q and the 17.9 um MIM, DRAIN and VDD_RF side by side at one edge | resonance with the lumped Ld 1.611 to 1.820 GHz (1.55 to 2.30) |
+| decap | 47579 | six units of 3 x 3 MIM plates of 26.55 um, each with its series poly between the unit and the rail | largest VDD_RF impedance with the 1 nH bond 4.69 to 6.56 ohm (at most 7.5) |
 
-![The drawn core: cascode, cap bank and bias cell](plots/core_layout.png)
+![The six drawn leaf cells: cascode, cap bank, bias, follower and tank above, the decoupling below](plots/leaf_cells.png)
 
 ## Simulating the macro
 
-The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the drawn cells as extracted, `make extract` writes `build/extracted/`. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xfollower.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
+The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the six drawn cells as extracted, `make extract` writes `build/extracted/`. The top level carries what the cells' extraction leaves out: M3's well junctions (`xdpw`, `xdnw`), sized from the drawn wells, and the decoupling's poly heads (`rcont_rf`, `xpoly_rf`, `rcont_dd`, `xpoly_dd`), which the kit's poly model and LVS do not see. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
 
-The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3, the CI run of commit 2897528 gave the values below, but for c3, which comes from the CI run of commit f70a8f0, because the bench prints the fitted c3 from the source EMF and not the value inside the model:
+The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3, the CI run of commit a70d0c9 gave the values below, but for c3, which comes from the CI run of commit f70a8f0, because the bench prints the fitted c3 from the source EMF and not the value inside the model:
 
 | Parameter | Value at tt | Meaning |
 |---|---|---|
 | lna_gm | 29.6 mS | M1's transconductance, summed over its fingers |
-| lna_ct | 258 fF | gate to source, fitted with gm and Ls to the chip's input admittance |
-| lna_cg0 | 196 fF | gate to ground besides Ct |
+| lna_ct | 260 fF | gate to source, fitted with gm and Ls to the chip's input admittance |
+| lna_cg0 | 195 fF | gate to ground besides Ct |
 | lna_ls, lna_rls | 1.6 nH, 1.98 ohm | degeneration, Q 8 |
 | lna_ld, lna_rld | 13 nH, 16.1 ohm | tank inductor, Q 8 |
-| lna_rq, lna_cd | 584 ohm, 912 fF | tank shunt, with the cascode's lost share of M1's current folded in |
-| lna_af, lna_ro, lna_co | 0.892, 44.2 ohm, 287 fF | follower gain and output impedance |
-| lna_vout | 0.81 V | OUT at DC, load returned to 0 V |
+| lna_rq, lna_cd | 594 ohm, 914 fF | tank shunt, with the cascode's lost share of M1's current folded in |
+| lna_af, lna_ro, lna_co | 0.886, 42.0 ohm, 343 fF | follower gain and output impedance |
+| lna_vout | 0.84 V | OUT at DC, load returned to 0 V |
 | lna_c3r, lna_c3i | -0.080, -0.057 (1/V2), load to 0 V | third-order term of the drain's swing, the fitted c3 referred from the source EMF to the drain |
-| lna_sid | 1.68e-21 A2/Hz | drain noise density, fitted so that the model's NF at f0 is the transistors' |
+| lna_sid | 1.67e-21 A2/Hz | drain noise density, fitted so that the model's NF at f0 is the transistors' |
 | lna_f0 | 1.57542 GHz | reference of the quadrature in the third-order term |
 | lna_riref | 32.1 kohm | DC load of IREF, the pin's voltage over the current that the board's reference delivers |
 
-The fitted c3 with the load to 0 V read -26.53 - 19.75j 1/V2 in the CI run of f339ddc and -27.33 - 19.32j 1/V2 in the CI run of 2897528, 2 % apart in magnitude, so lna_c3r and lna_c3i move by about as much. The model's EN terminal gates the drain current, its noise and the follower's drive by 0.5 (1 + tanh((V(EN) - 0.9 V)/25 mV)), which is exactly 1 above 1.37 V and exactly 0 below 0.42 V, so the model has no gain with EN low. It does not model the power-down currents, OUT's level in power-down or the opened IREF pin.
+The fitted c3 with the load to 0 V read -26.53 - 19.75j 1/V2 in the CI run of f339ddc, -27.33 - 19.32j 1/V2 in the CI run of 2897528 and -31.02 - 23.26j 1/V2 in the CI run of a70d0c9, with the follower, tank and decoupling drawn. That is 14 % more in magnitude than in the run of 2897528, so lna_c3r and lna_c3i move by about as much. The model's EN terminal gates the drain current, its noise and the follower's drive by 0.5 (1 + tanh((V(EN) - 0.9 V)/25 mV)), which is exactly 1 above 1.37 V and exactly 0 below 0.42 V, so the model has no gain with EN low. It does not model the power-down currents, OUT's level in power-down or the opened IREF pin.
 
 The model covers the band around f0. Its third-order term is a band-pass cubic of the drain's envelope, applied in the follower, so it makes no harmonics. It holds only where the transistors follow the A^2 law, which the fit checked up to 0.3 V peak at OUT (about -30 dBm from the port at tt). Above that the follower's sink starts to clip, and the 1 dB point lies near -22 dBm.

@@ -240,3 +240,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: on the schematic views the VDD current at tt read 3.915 mA against 3.744 mA extracted, and the follower's M3 carried 3.573 mA (`signoff sim benches/curves.toml branches --corner tt --schematic`, outside CI).
 - Cause: the sink's diode M4D was widened from 1 to 5 um with its nrd and nrs left at 0.29 squares, the figure of a 1 um finger. The schematic's diode then had five times the source and drain resistance of a sink finger, which needs more gate voltage for its 48 uA and pushed the 62 sink fingers about 5 % above their ratio. The extraction takes its devices from the layout, so the signed-off figures did not see it.
 - Fix: nrd and nrs of 0.058, as for the sink's 5 um fingers. The schematic views then read 3.742 mA from VDD and 3.401 mA in M3.
+
+## Intercept lost to the drawn follower
+- Seen: with the six cells extracted, two_tone_1v read -12.72 dBm at tt (CI run of a70d0c9), against -11.98 dBm for the two-tone's 1 V return with the follower, tank and decoupling as schematics (CI run of 2897528), at the same gain within 0.02 dB. The model's intercept at ss_hot and ss_cold with the 1 V return fell from -13.73 and -14.56 dBm to -14.46 and -15.44 dBm (`make -j3 intercepts`, outside CI). The rows hold, and these two corners are not judged.
+- Cause: on the same tree with only the follower as its schematic, two_tone_1v read -12.00 dBm at tt (`signoff sim` on a copy of the configuration without the follower's layout, outside CI), so the follower's extraction costs 0.72 dB. It brings about 70 fF of wiring at OUT, 27 fF of it to VSS under the OUT bus, 14 fF to VB, 13 fF to M3's drain and 11 fF to VDD, against the 15 fF that the schematic carried, and M3 must drive it at RF beside the mixer's 300 fF. About 7 fF of it is the linear p-well overlap that the top level's diode counts again. The split among these was not traced further.
+- Fix: none yet. The levers are a narrower OUT bus on metal3 alone, clear of M4's gates, and the p-well overlap. The plan's budget of -11 dBm at the worse return was already missed before.
+
+## Follower's own row missed at a crossing
+- Seen: `follower_gain` read -2.343 dB at ff, 85 C and 1.62 V with res and cap high, against its -2.3 dB (`make -j4 crossings` on commit 4d11091, outside CI). At the four corners it reads -2.09 dB at worst, and the amplifier's tone gain at that crossing is 16.50 dB.
+- Cause: not traced. There the sink carries 3.26 mA and OUT sits at 0.74 V. The follower's drawn wiring at OUT is the same at every condition, and the row's limit comes from the gain budget at typical.
+- Fix: none. The miss is listed in the README's crossing table. The same OUT wiring as in the note above is the lever.
