@@ -467,12 +467,7 @@ proc draw_bias {} {
     }
     lappend ports ENB metal2 [expr {$width - 0.5}] [expr {$lane(ENB) - 0.15}] $width [expr {$lane(ENB) + 0.15}]
     lappend ports VDD metal1 0.3 60.0 0.9 61.0 VSS metal3 0.1 0.1 1.0 0.4
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 }
 
-draw_bias
-layout_write bias
-quit -noprompt
+layout_cell bias

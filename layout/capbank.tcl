@@ -249,12 +249,7 @@ proc draw_capbank {} {
         T2 m3 [expr {$trunk(2) - 0.2}] 1.0 [expr {$trunk(2) + 0.2}] 1.6 \
         T3 m3 [expr {$trunk(3) - 0.2}] 1.0 [expr {$trunk(3) + 0.2}] 1.6 \
         VSS m1 [expr {$left + 1.0}] 0.1 [expr {$left + 2.0}] 0.5]
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 }
 
-draw_capbank
-layout_write capbank
-quit -noprompt
+layout_cell capbank

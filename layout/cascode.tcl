@@ -156,10 +156,7 @@ proc draw_cascode {} {
         VCAS m2 0.1 [expr {$rowb + 1.1}] 1.0 [expr {$rowb + 1.4}] \
         REP m3 [expr {$rep0 + 0.1}] 0.1 [expr {$rep1 - 0.1}] 0.5 \
         VSS m1 0.1 0.1 1.0 0.5]
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 
     # Inner nets named for the testbench's probes
     layout_box [expr {$start(input_a) + 0.2}] [expr {$channel0 + 0.1}] [expr {$start(input_a) + 1.0}] [expr {$channel1 - 0.1}]
@@ -168,6 +165,4 @@ proc draw_cascode {} {
     label RMID c m1
 }
 
-draw_cascode
-layout_write cascode
-quit -noprompt
+layout_cell cascode

@@ -128,12 +128,7 @@ proc draw_decap {} {
         VDD_RF m5 0 80.0 1.0 100.0 \
         VDD m5 [expr {$right - 1.0}] 80.0 $right 100.0 \
         VSS m3 120.0 0 140.0 1.0]
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 }
 
-draw_decap
-layout_write decap
-quit -noprompt
+layout_cell decap

@@ -188,12 +188,7 @@ proc draw_follower {} {
         ENB m2 [expr {$width - 0.8}] 0 [expr {$width - 0.4}] 0.4 \
         VDD m1 20.0 [expr {$height - 0.4}] 21.0 $height \
         VSS m1 20.0 0 21.0 0.4]
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 }
 
-draw_follower
-layout_write follower
-quit -noprompt
+layout_cell follower

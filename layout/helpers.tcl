@@ -46,9 +46,24 @@ proc layout_label {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# Labels in the order given, which is the port order, each on its metal over its box
+proc layout_ports {ports} {
+    set index 0
+    foreach {name layer x0 y0 x1 y1} $ports {
+        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
+    }
+}
+
 proc layout_write {cell} {
     load $cell
     select top cell
     file mkdir build/layout
     gds write build/layout/$cell.gds
+}
+
+# The script's cell drawn, written and Magic left
+proc layout_cell {cell} {
+    draw_$cell
+    layout_write $cell
+    quit -noprompt
 }

@@ -63,12 +63,7 @@ proc draw_tank {} {
         VDD_RF m3 [expr {$plate_left + 9.345}] 0.1 [expr {$plate_left + 17.145}] 1.0 \
         DRAIN m4 [expr {$plate_left + 0.345}] 0.1 [expr {$plate_left + 7.945}] 1.0 \
         VSS m1 [expr {$width - 0.8}] [expr {$ry - 3.5}] [expr {$width - 0.1}] [expr {$ry + 3.5}]]
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        layout_label $name $layer $x0 $y0 $x1 $y1 [incr index]
-    }
+    layout_ports $ports
 }
 
-draw_tank
-layout_write tank
-quit -noprompt
+layout_cell tank
