@@ -1,14 +1,11 @@
 decap supply impedance at the die through the bonds
 
+.include spice/inductor.spice
+.include spice/lna.spice
+
 * HEADS
-* The units' contact rows and the 1.9 um of poly between each row and its body, carried
-* as the SPICE top level carries them: four equal VDD_RF units of two heads each come to
-* rcp1/132 and 3.8 um of 22.5 um poly over four, and the two VDD units to rcp1/88 and
-* 3.8 um of 30 um poly over two.
-rcont_rf vdd_rf heads_rf mrcp1 m=132
-xpoly_rf heads_rf decap_rf sky130_fd_pr__res_generic_po w=22.5 l=3.8 m=4
-rcont_dd vdd heads_dd mrcp1 m=88
-xpoly_dd heads_dd decap_dd sky130_fd_pr__res_generic_po w=30 l=3.8 m=2
+* As the SPICE top level carries them, beside the cell
+xheads vdd_rf vdd decap_rf decap_dd decap_heads
 xdecap decap_rf decap_dd vss decap
 
 * BOARD

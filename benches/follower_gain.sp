@@ -1,4 +1,5 @@
 follower gain from IN to OUT at 1.575 GHz into the mixer load, returned to 0 V and to 1 V
+.include spice/lna.spice
 
 * SUPPLIES AND BIAS
 * VB from a diode of the bias cell's size, one finger of 5 x 0.5 um fed 2.4 IREF (48 uA at
@@ -10,8 +11,10 @@ venb enbd 0 dc 0
 renb enbd enb 1k
 
 * DRIVE
-* IN sits at the drain's DC level, VDD_RF through Ld, which the corner's vdd gives
-vin in 0 dc {vdd} ac 1
+* IN sits at the drain's DC level, VDD_RF through Ld, which the corner's vdd gives. The
+* drive comes through the tank's 350 ohm at f0, and the gain is read from the IN pin.
+vin drive 0 dc {vdd} ac 1
+rdrive drive in 350
 
 * FOLLOWERS
 * One copy for each return of the mixer load, 300 fF || 2 kohm. Each VSS returns through
@@ -28,13 +31,9 @@ clb outb ret 300f
 rlb outb ret 2k
 
 * WELL DIODES
-* M3's p-well to its deep n-well (OUT to VDD) and the deep n-well to the substrate, as the
-* SPICE top level carries them, sized from the drawn well: p-well 6.23 x 9.84 um, deep
-* n-well 8.29 x 11.9 um. Magic makes no device of either junction.
-xdpwa outa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=61.30 perim=32.14
-xdnwa 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
-xdpwb outb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=61.30 perim=32.14
-xdnwb 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
+* As the SPICE top level carries them, beside each copy
+xwellsa outa vdd 0 follower_wells
+xwellsb outb vdd 0 follower_wells
 
 .control
 set num_threads=1
@@ -54,6 +53,11 @@ echo "sink_1v_ma = $&sink_1v_ma"
 echo "out_0v_v = $&out_0v_v"
 echo "out_1v_v = $&out_1v_v"
 ac lin 1 1.575e9 1.575e9
+* A failed ac leaves the operating point's plot, whose ratio is no gain
+if length(frequency) ne 1
+  echo "error: no ac analysis"
+  quit 1
+end
 let gain_0v_db = db(v(outa)/v(in))
 let gain_1v_db = db(v(outb)/v(in))
 let gain_db = gain_0v_db

@@ -457,3 +457,13 @@ xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
         "xdut.xdpw:diodeint",
         "xdut.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
     ]
+
+
+@pytest.mark.parametrize("deck", sorted(str(path.relative_to(bench.ROOT)) for path in (bench.ROOT / "benches").glob("*.sp")
+                                        if "board.spice" in path.read_text()))
+def test_every_board_deck_mends_both_well_diodes(deck):
+    _, body, _ = bench.read_deck(bench.ROOT / deck)
+    assert bench.well_diode_models(body) == [
+        "xdut.xwells.xdpw:diodeint",
+        "xdut.xwells.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+    ]

@@ -125,7 +125,7 @@ The tt column and the gains come from the CI run of a70d0c9. The intercepts at s
 | `signoff/tank.toml` | clean | resonance with the lumped 13 nH Ld alone (GHz) | 1.55 to 2.30 | 1.611 to 1.820 |
 | `signoff/decap.toml` | clean | largest VDD_RF impedance from 0.1 to 3 GHz through the 1 nH bond, heads included (ohm) | at most 7.5 | 4.69 to 6.56 |
 
-The figures come from the CI run of a70d0c9. The reasons for the three new limits stand in the configurations. Within the gain budget at typical, the follower may lose 0.42 dB more than the schematic follower did. The tank's resonance band keeps the least GNSS-band gain at 14.35 dB or more at every corner. The decoupling's 7.5 ohm fails both a bank without series poly and one whose heads were left out of its sizing.
+The figures come from the CI run of a70d0c9. The reasons for the three new limits stand in the configurations. Within the gain budget at typical, the follower may lose 0.42 dB more than the schematic follower did in the CI run of 2897528. The tank's resonance band keeps the least GNSS-band gain at 14.35 dB or more at every corner, by in-circuit decks with the trim codes held that swept the tank MIM and the drain's load (by hand, outside CI, with the tank's first 18.4 um MIM). The decoupling's 7.5 ohm fails both a bank without series poly and one whose heads were left out of its sizing.
 
 ### CI
 
@@ -182,7 +182,7 @@ Each leaf cell is drawn by its own Magic script in `layout/`, on the shared plac
 | capbank | 47.0 x 61.8 | 63 | 15 equal MIM units in a 6 x 6 grid inside a ring of 20 dummies and one spare, each switch under its unit, equal gate and source routes | effective step at each bit over its weight, 7.5 to 14 fF | 8.80 to 13.88 fF |
 | bias | 131 x 66 | 383 | the DAC's 203 units of 1 x 4 um and 72 dummies in 11 rows, each branch point-symmetric about the centre; the PMOS mirror interleaved in two rows, the sink's twelve units and their diode in a segment of both rows about its own centre; the sink's diode one 5 x 0.5 um finger; the bypass MIMs over the devices; the power-down switches in one row right of the mirror | largest relative DAC step over codes 2 to 13, at most 5 %; least step at least 1 % | 4.38 % at most, 2.95 % at least |
 | follower | 52.6 x 22 | 94 | M3 in 8 fingers of 7.5 um contacted at both ends (39 ohm of gate), in a p-well of 6.23 x 9.84 um over a deep n-well of 8.29 x 11.9 um; M4 in one row of 62 fingers of 5 um; MSW in 24 fingers of 20 um; IN and OUT on metal3 | gain from IN to OUT at 1.575 GHz into the mixer load, at least -2.3 dB | -2.09 to -1.86 dB |
-| tank | 26.8 x 20.3 | 2 | R_q of 3.5 um and the 17.9 um MIM, DRAIN on metal4 and VDD_RF on metal3 side by side at one edge, 0.026 ohm between them inside the cell | resonance with the lumped Ld, 1.55 to 2.30 GHz | 1.611 to 1.820 GHz |
+| tank | 26.8 x 20.3 | 2 | R_q of 3.5 um and the 17.9 um MIM, DRAIN on metal4 and VDD_RF on metal3 side by side at one edge, 0.026 ohm between them inside the cell (from the drawn widths and lengths and the kit's sheet resistance, beside the routes in `layout/tank.tcl`) | resonance with the lumped Ld, 1.55 to 2.30 GHz | 1.611 to 1.820 GHz |
 | decap | 267.3 x 178.0 | 60 | four VDD_RF and two VDD units, each a 3 x 3 array of 26.55 um MIM plates (the generator's largest is 30 um) with its series poly between the unit and the rail: 22.5 x 1.73 um with 66 contacts a head on VDD_RF, 30 x 1.71 um with 88 on VDD | largest VDD_RF impedance with the 1 nH bond, at most 7.5 ohm | 4.69 to 6.56 ohm |
 
 Each cell has its own configuration of kind analog (`signoff/cascode.toml`, `capbank.toml`, `bias.toml`, `follower.toml`, `tank.toml`, `decap.toml`) with the four corners of the specification, DRC in the kit's KLayout deck and in Magic, LVS and extraction. `signoff/lna.toml` gives every leaf cell its layout, so every trimmed bench simulates the six cells as Magic extracts them, with capacitance only, and fails when one comes as its schematic. The six cells extract to 797 devices, 54 of them the decoupling's MIM plates. The cells are not yet placed and wired in one macro cell with its LEF. That cell, `glass_ear`, stands in `signoff/pending` as not built yet, and the architecture's wiring budgets between the cells are not checked until it is drawn. Five faults are planted in copies, each a patch under `tests/faults/`. The results are those of the CI run of a70d0c9.

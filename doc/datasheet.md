@@ -55,7 +55,7 @@ The currents at tt come from the power and power_down benches in the CI run of a
 
 The chip keeps one cap code for each band mode and writes the one it needs. The bias code is the same in both. In power-down OUT is not driven, and the chip's reference may stay on, because the macro cuts its IREF pin.
 
-After EN rises the cascode current is within 5 % of its settled value in at most 2.79 us, with the board's 20 pF DC block at RFIN. M1's gate settles through R_B and that block, so a larger block lengthens the wake-up in proportion.
+After EN rises the cascode current is within 5 % of its settled value in at most 2.79 us (power_down bench at ss_cold, CI run of a70d0c9), with the board's 20 pF DC block at RFIN. M1's gate settles through R_B and that block, so a larger block lengthens the wake-up in proportion.
 
 ![Wake-up at the four corners: M1's gate and the cascode current after EN rises](plots/wake_up.png)
 
@@ -146,7 +146,7 @@ All six leaf cells are drawn, each by its own Magic script in `layout/` on the s
 
 ## Simulating the macro
 
-The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the six drawn cells as extracted, `make extract` writes `build/extracted/`. The top level carries what the cells' extraction leaves out: M3's well junctions (`xdpw`, `xdnw`), sized from the drawn wells, and the decoupling's poly heads (`rcont_rf`, `xpoly_rf`, `rcont_dd`, `xpoly_dd`), which the kit's poly model and LVS do not see. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
+The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the six drawn cells as extracted, `make extract` writes `build/extracted/`. The top level carries what the cells' extraction leaves out: M3's well junctions (subcircuit `follower_wells`), sized from the drawn wells, and the decoupling's poly heads (subcircuit `decap_heads`), which the kit's poly model and LVS do not see. The follower's and the decoupling's own benches use the same two subcircuits. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xwells.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
 
 The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3, the CI run of commit a70d0c9 gave the values below, but for c3, which comes from the CI run of commit f70a8f0, because the bench prints the fitted c3 from the source EMF and not the value inside the model:
 
