@@ -1,15 +1,6 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 # CAPBANK
-# Each generator is run once and its cell placed again for the other copies
-proc capbank_put {name device parameters x y {orient 0}} {
-    if {[lsearch [cellname list allcells] $name] < 0} {
-        layout_place capbank $name $device $parameters $x $y $orient
-        return
-    }
-    layout_instance capbank $name $x $y $orient
-}
-
 # One contact of the smallest legal size, centred on x, y
 proc capbank_cut {type x y} {
     set size [dict get {via1 0.26 via2 0.28 via4 1.18} $type]
@@ -21,8 +12,8 @@ proc capbank_cut {type x y} {
 proc capbank_unit {x y bit} {
     set xs [expr {$x + 3.2}]
     set ys [expr {$y + 4.1}]
-    capbank_put capbank_mim sky130_fd_pr__cap_mim_m3_1 {w 2.62 l 2.62} [expr {$x + 3.0}] [expr {$y + 6.76}]
-    capbank_put capbank_switch sky130_fd_pr__nfet_01v8 {w 5.6 l 0.15 nf 1 guard 0 topc 1 botc 0} $xs $ys 90
+    layout_put capbank capbank_mim sky130_fd_pr__cap_mim_m3_1 {w 2.62 l 2.62} [expr {$x + 3.0}] [expr {$y + 6.76}]
+    layout_put capbank capbank_switch sky130_fd_pr__nfet_01v8 {w 5.6 l 0.15 nf 1 guard 0 topc 1 botc 0} $xs $ys 90
 
     # SOURCE TO S
     layout_paint m1 [expr {$xs - 2.955}] [expr {$y + 3.0}] [expr {$xs + 2.5}] [expr {$ys - 0.105}]
@@ -47,7 +38,7 @@ proc capbank_unit {x y bit} {
 
 # Dummy MIM with both plates joined on metal4
 proc capbank_dummy {x y} {
-    capbank_put capbank_mim sky130_fd_pr__cap_mim_m3_1 {w 2.62 l 2.62} [expr {$x + 3.0}] [expr {$y + 6.76}]
+    layout_put capbank capbank_mim sky130_fd_pr__cap_mim_m3_1 {w 2.62 l 2.62} [expr {$x + 3.0}] [expr {$y + 6.76}]
     layout_paint m4 [expr {$x + 3.2}] [expr {$y + 6.16}] [expr {$x + 4.9}] [expr {$y + 7.36}]
 }
 
@@ -178,7 +169,7 @@ proc draw_capbank {} {
     foreach bit {0 1 2 3} {
         set xr [expr {$spread($bit) - $head}]
         set yr $level($bit)
-        capbank_put capbank_bleed sky130_fd_pr__res_high_po_0p35 {l 33.333 nx 3 guard 0} $xr $yr 90
+        layout_put capbank capbank_bleed sky130_fd_pr__res_high_po_0p35 {l 33.333 nx 3 guard 0} $xr $yr 90
         set head_p [expr {$yr - 0.83}]
         set head_s [expr {$yr + 0.83}]
         set end_s [expr {$xr - $head}]

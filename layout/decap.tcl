@@ -1,15 +1,6 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 # DECAP
-# Each generator is run once and its cell placed again for the other copies
-proc decap_put {name device parameters x y} {
-    if {[lsearch [cellname list allcells] $name] < 0} {
-        layout_place decap $name $device $parameters $x $y
-        return
-    }
-    layout_instance decap $name $x $y
-}
-
 # Substrate tie along the bottom edge, up to the VSS plane on metal3
 proc decap_tap {x0 x1} {
     layout_paint psd $x0 0.2 $x1 0.8
@@ -36,7 +27,7 @@ proc decap_tie {xu yu side} {
 # One series poly at x, y. Its head on the unit's side goes up to metal4 and onto the top plate
 # of the column whose strip runs from strip0 to strip1; the other head goes up to the rail on metal5.
 proc decap_poly {name w l x y side strip0 strip1 strip_end} {
-    decap_put $name sky130_fd_pr__res_generic_po [list w $w l $l guard 0] $x $y
+    layout_put decap $name sky130_fd_pr__res_generic_po [list w $w l $l guard 0] $x $y
     set half [expr {$l/2.0}]
     set left [expr {$x - $w/2.0 + 0.3}]
     set right [expr {$x + $w/2.0 - 0.3}]
@@ -74,8 +65,8 @@ proc draw_decap {} {
     # VDD_RF takes the two left columns, VDD the right one.
     for {set column 0} {$column < 3} {incr column} {
         set x [expr {$x_first + $column*$pitch}]
-        decap_put decap_unit sky130_fd_pr__cap_mim_m3_1 {w 26.55 l 26.55 nx 3 ny 3} $x $y_low
-        decap_put decap_unit sky130_fd_pr__cap_mim_m3_1 {w 26.55 l 26.55 nx 3 ny 3} $x $y_high
+        layout_put decap decap_unit sky130_fd_pr__cap_mim_m3_1 {w 26.55 l 26.55 nx 3 ny 3} $x $y_low
+        layout_put decap decap_unit sky130_fd_pr__cap_mim_m3_1 {w 26.55 l 26.55 nx 3 ny 3} $x $y_high
         decap_tie $x $y_low 1
         decap_tie $x $y_high -1
     }

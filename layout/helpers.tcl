@@ -40,6 +40,15 @@ proc layout_place {top name device parameters x y {orient 0}} {
     layout_instance $top $name $x $y $orient
 }
 
+# A kit generator run once in its own cell, and that cell placed again for every other copy
+proc layout_put {top name device parameters x y {orient 0}} {
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        layout_place $top $name $device $parameters $x $y $orient
+        return
+    }
+    layout_instance $top $name $x $y $orient
+}
+
 proc layout_label {name layer x0 y0 x1 y1 index} {
     layout_box $x0 $y0 $x1 $y1
     label $name c $layer
