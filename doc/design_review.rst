@@ -207,7 +207,7 @@ The plan's macro floorplan and wiring budgets were reviewed once the sign-off ti
      - Magic extracts every finger. M3's 30 fingers and M4's 300 units would take the simulated core from 630 to about 1,000 devices, two_tone from 725 s to about 1,070 s, and CI to about 2,180 s before the power-down and GNSS benches.
      - costs the time aim
      - M4 is 62 fingers of 5 um and its diode in the bias cell one finger of the same size fed 48 uA, from twelve units of the SREF mirror over a one-unit diode at 4 uA. M3 is 8 fingers of 7.5 um contacted at both ends, 39 ohm of gate against its 1/gm of 45 ohm at tt. MSW is 24 fingers of 20 um. The follower extracts to 94 devices and the six cells to 797, of which 54 are the decoupling's MIM plates. two_tone is split by the mixer load's return into ``two_tone_0v`` and ``two_tone_1v``, each with its own row at -14 dBm, and the model's goal is taken against the worse.
-     - Before the follower's layout went into ``signoff/lna.toml``, one two_tone run (1 V return) and one model run at tt took 313 s and 318 s side by side, with the follower, tank and decoupling extracted (``signoff sim`` on a copy of the configuration with the follower's layout, on the tree that became c8b1a2b, tank MIM still 18.4 um). Against that, the CI run of 2897528 took 598 s for the two-tone with both returns and 305 s for the model at tt. The CI run of 5108223 took 1179 s in all, with the two-tone halves at 292 and 284 s side by side and the tank fault's model run at 373 s holding the stage (README).
+     - Before the follower's layout went into ``signoff/lna.toml``, one two_tone run (1 V return) and one model run at tt took 313 s and 318 s side by side, with the follower, tank and decoupling extracted (``signoff sim`` on a copy of the configuration with the follower's layout, on the tree that became c8b1a2b, tank MIM still 18.4 um). Against that, the CI run of 2897528 took 598 s for the two-tone with both returns and 305 s for the model at tt. The CI run of 3a3bff5 took 1237 s in all, with the two-tone halves at 378 and 382 s side by side and the tank fault's model run at 311 s holding the stage, and the runs of a70d0c9 and 5108223 took 1390 and 1179 s (README).
    * - R20
      - The tank's circulating current flows through Ld, the DRAIN and VDD_RF ports and the tank. Two ohms there cost 0.36 dB of gain at every corner, and the extraction keeps capacitance only, so no bench would see it.
      - costs gain margin, most of gnss_gain's at ss_hot

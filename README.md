@@ -129,46 +129,46 @@ The figures come from the CI run of a70d0c9. The reasons for the three new limit
 
 ### CI
 
-`.ci/run` on a clean clone of commit 5108223 took 1179 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench. Its figures equal those of the CI run of a70d0c9 above to the last digit of `values.csv` in every configuration, and the commits between the two change the crossing configurations, the schematic's series resistance of the sink's diode, the layout scripts' shared port labelling (with equal GDS) and the documents. The run of a70d0c9 passed in 1390 s. The run before it, of 327d01f, failed in the lna configuration's fault check on a patch that no longer applied (failure notes), with the same spec figures. The times below are those of the run of 5108223.
+`.ci/run` on a clean clone of commit 3a3bff5 took 1237 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench. Its figures equal those of the CI run of a70d0c9 above to the last digit of `values.csv` in every configuration. The commits between the two change the crossing configurations, the schematic's series resistance of the sink's diode, the layout scripts' shared procedures (with equal GDS), the cells' own benches (the well junctions and the decoupling's heads taken from the top level's subcircuits, with equal figures) and the documents. Earlier clean-clone runs of a70d0c9 and 5108223 passed in 1390 and 1179 s. The run of 327d01f failed in the lna configuration's fault check on a patch that no longer applied (failure notes), with the same spec figures. The times below are those of the run of 3a3bff5.
 
-| Stage | Time in the CI run of commit 5108223 (total 1179 s) |
+| Stage | Time in the CI run of commit 3a3bff5 (total 1237 s) |
 |---|---|
 | install | 1 s |
-| build (`make all`: netlists, the six cells' GDS, sizing, model) | 34 s |
-| check (`make check`: tests, seven configurations side by side, pending list, run times) | 1144 s |
+| build (`make all`: netlists, the six cells' GDS, sizing, model) | 36 s |
+| check (`make check`: tests, seven configurations side by side, pending list, run times) | 1200 s |
 
-Within the check, the unit tests take about 9 s. `make signoff` starts `signoff/lna.toml` first and the six cells' configurations beside it. Those six end in SIGNOFF PASS, and none of their checks takes over 22 s (the decap cell's KLayout DRC). The lna configuration's spec check takes 749 s and its fault check 384 s.
+Within the check, the unit tests take about 10 s. `make signoff` starts `signoff/lna.toml` first and the six cells' configurations beside it. Those six end in SIGNOFF PASS, and none of their checks takes over 25 s (the decap cell's KLayout DRC). The lna configuration's spec check takes 867 s and its fault check 323 s.
 
 `make times` prints, after sign-off, how long each tool run took and when it started, from the times of the log files that signoff leaves in each run's folder. The lna configuration's runs in the same CI run, in seconds:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| nf | 35 | 42 | 34 | 43 |
-| gain | 34 | 42 | 33 | 41 |
-| s11 | 31 | 40 | 31 | 39 |
-| kstab | 31 | 41 | 31 | 41 |
-| bias | 42 | 51 | 45 | 49 |
-| bias, 20 mismatch samples | 41 to 50 | | | |
-| power | 41 | | | |
-| model | 355 | 46 | 36 | 45 |
-| tone | 60 | 67 | 59 | 72 |
-| tone, 20 mismatch samples | 64 to 85 | | | |
-| capbank (deck) | 1 | 1 | 1 | 3 |
-| two_tone_0v | 292 | | | |
-| two_tone_1v | 284 | | | |
-| gnss | 44 | 61 | 39 | 55 |
-| power_down | 80 | 84 | 79 | 87 |
+| nf | 39 | 47 | 39 | 47 |
+| gain | 38 | 46 | 39 | 47 |
+| s11 | 35 | 44 | 35 | 42 |
+| kstab | 37 | 47 | 36 | 46 |
+| bias | 42 | 51 | 42 | 51 |
+| bias, 20 mismatch samples | 42 to 54 | | | |
+| power | 48 | | | |
+| model | 403 | 54 | 43 | 53 |
+| tone | 71 | 81 | 70 | 77 |
+| tone, 20 mismatch samples | 60 to 83 | | | |
+| capbank (deck) | 1 | 1 | 2 | 5 |
+| two_tone_0v | 378 | | | |
+| two_tone_1v | 382 | | | |
+| gnss | 56 | 85 | 57 | 80 |
+| power_down | 121 | 135 | 126 | 119 |
 
 | Fault | Runs | Time (s) |
 |---|---|---|
-| `tank_resistor_length` | build, then model at tt | 382 (373 of it the model bench) |
-| `follower_drain_switch` | build, then power_down at the four corners | 216 |
-| `bias_bit_weight` | bias at the four corners | 137 |
-| `bias_mirror_ratio` | build, then bias at the four corners | 130 |
+| `tank_resistor_length` | build, then model at tt | 321 (311 of it the model bench) |
+| `follower_drain_switch` | build, then power_down at the four corners | 198 |
+| `bias_bit_weight` | bias at the four corners | 120 |
+| `bias_mirror_ratio` | build, then bias at the four corners | 118 |
 
 Each fault is aimed at the shortest bench whose row it fails. The two bias faults need only the bias bench, and the power-down fault only the power_down bench. The tank fault needs a figure of the model, and the model bench at tt is the only run that gives the model's intercept. Since the follower and the tank are drawn cells, their faults rebuild the netlists and the layout.
 
-The two-tone is split by the mixer load's return, so its two halves (292 and 284 s) run side by side from about 460 s and end the spec check at 749 s. Against the CI run of 2897528, with the follower, tank and decoupling as schematics, the transistor runs are slower: the short benches by about 10 to 20 %, the model at tt from 305 to 355 s. The six cells extract to 797 devices against 630 for the three drawn before, and the seven configurations run side by side. The model run at tt (199 to 554 s) ends before the two-tone halves. The tank fault's model run at tt (373 s, from 760 s) then sets the length of the fault check and of the whole run. The same runs took 10 to 90 % longer in the CI run of a70d0c9 on the same machine, so these times move by that much from run to run. Before the follower's layout went into the sign-off, one two-tone run (1 V return) and one model run at tt took 313 and 318 s side by side on an otherwise idle machine (design review, R19).
+The two-tone is split by the mixer load's return, so its two halves (378 and 382 s) run side by side from about 470 s and end the spec check at 867 s. The model run at tt (212 to 615 s) ends before them. The tank fault's model run at tt (311 s, from 878 s) then sets the length of the fault check and of the whole run. Against the CI run of 2897528, with the follower, tank and decoupling as schematics, the transistor runs are slower: the short benches by about 20 to 50 %, the model at tt from 305 to 403 s. The six cells extract to 797 devices against 630 for the three drawn before, and the seven configurations run side by side. The same runs differed by up to 90 % between the three passing CI runs on this machine (1179 to 1390 s in all), so these times move by that much from run to run. Before the follower's layout went into the sign-off, one two-tone run (1 V return) and one model run at tt took 313 and 318 s side by side on an otherwise idle machine (design review, R19).
 
 ## Drawn cells
 
