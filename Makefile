@@ -5,6 +5,7 @@ CELLS := cascode capbank bias follower tank decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := cascode capbank bias follower tank decap
 GDS := $(DRAWN:%=build/layout/%.gds)
+MACRO := build/layout/glass_ear.gds build/layout/glass_ear.lef
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_high_vdd tt_rc_low tt_rc_high
@@ -14,7 +15,7 @@ CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 INTERCEPT_CORNERS := ss_hot ss_cold ff_cold
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists layout extract sizing check test signoff pending times model crossings intercepts plots clean \
+.PHONY: all netlists layout extract wiring sizing check test signoff pending times model crossings intercepts plots clean \
   $(BENCHES:%=bench-%)
 
 all: netlists layout sizing model
@@ -29,13 +30,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # Magic does not fail on a script error, so each GDS is removed first and must come back
-layout: $(GDS)
+layout: $(GDS) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+# The macro reads the leaf cells' GDS, and Magic writes its LEF beside its GDS
+build/layout/glass_ear.gds: layout/glass_ear.tcl layout/helpers.tcl $(GDS)
+	@mkdir -p $(@D)
+	rm -f $@ build/layout/glass_ear.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/glass_ear.tcl </dev/null >build/layout/glass_ear.log 2>&1
+	@test -s $@ -a -s build/layout/glass_ear.lef || { tail -20 build/layout/glass_ear.log; echo "the macro's GDS or LEF was not written"; exit 1; }
+
+build/layout/glass_ear.lef: build/layout/glass_ear.gds
 
 # the old OSDI file is removed first, so that a stale one never passes for a failed build
 model: build/model/lna.osdi
@@ -46,9 +56,14 @@ build/model/lna.osdi: model/lna.va
 	openvaf model/lna.va -o $@
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
-# signoff's own extraction of the drawn cells, for the benches and plots run by hand
+# signoff's own extraction of the drawn cells and the macro, for the benches and plots run by hand
 extract: netlists layout
 	signoff extract signoff/lna.toml $(DRAWN)
+	signoff extract signoff/glass_ear.toml glass_ear
+
+# the macro's wiring between its cells, which the SPICE top level carries
+wiring: extract
+	$(PYTHON) -m glass_ear.wiring
 
 sizing: build/sizing/report.md
 
@@ -122,7 +137,7 @@ build/intercepts/%.txt: netlists layout model
 
 # the datasheet's curves, outside CI: the trimmed extracted core at each corner of benches/curves.toml;
 # the PNGs are committed beside their generators
-plots: extract model doc/plots/leaf_cells.png
+plots: extract model doc/plots/leaf_cells.png doc/plots/glass_ear.png
 	@mkdir -p build/curves
 	@for corner in $(CURVE_CORNERS); do \
 	  signoff sim benches/curves.toml curves --corner $$corner --samples 0 --out build/curves/$$corner \
@@ -145,6 +160,9 @@ plots: extract model doc/plots/leaf_cells.png
 
 doc/plots/leaf_cells.png: $(GDS) python/glass_ear/layout_plot.py
 	$(PYTHON) -m glass_ear.layout_plot
+
+doc/plots/glass_ear.png: build/layout/glass_ear.gds python/glass_ear/layout_plot.py
+	$(PYTHON) -m glass_ear.layout_plot --macro
 
 clean:
 	rm -rf build

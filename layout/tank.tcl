@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 # TANK
 proc draw_tank {} {
     set length 3.5          ;# R_q body, as in the schematic
-    set side 17.9           ;# MIM, as in the schematic
+    set side 18.03          ;# MIM, as in the schematic
     set half [expr {$side/2}]
     set cx [expr {$half + 0.93}]    ;# MIM centre, its bottom plate at the left edge
     set cy [expr {$half + 2.2}]     ;# bottom plate 2 um above the port edge

@@ -6,35 +6,24 @@ xcascode RFIN source drain vcas rep VSS cascode
 xcapbank RFIN source CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VSS capbank
 xbias IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 rep vcas vb4 enb VDD VSS bias
 xfollower drain OUT vb4 enb VDD VSS follower
-xtank VDD_RF drain VSS tank
+xtank tank_rf drain VSS tank
 
 * WIRING BETWEEN CELLS
-* Estimates for the nets between the drawn cells; each cell's own wiring
+* Each net's capacitance in the macro's extraction less its cells' own, with
+* its coupling to other nets counted to VSS (make wiring, on the extraction of
+* layout/glass_ear.tcl in the commit that drew it). Each cell's own wiring
 * comes with its extracted netlist.
-cw_rfin RFIN VSS 4f
-cw_source source VSS 4f
-* DRAIN runs from the cascode to the tank and on to the follower's input
-cw_drain drain VSS 14f
-cw_rep rep VSS 10f
-cw_vcas vcas VSS 4f
-* VB4 and ENB run about 100 um from the bias cell to the follower
-cw_vb4 vb4 VSS 10f
-cw_enb enb VSS 20f
-cw_out OUT VSS 15f
+cw_rfin RFIN VSS 4.4f
+cw_source source VSS 8.5f
+cw_drain drain VSS 4.5f
+cw_rep rep VSS 42.8f
+cw_vcas vcas VSS 41.3f
+cw_vb4 vb4 VSS 44.6f
+cw_enb enb VSS 37.9f
+cw_out OUT VSS 12.5f
 
-* WELL JUNCTIONS OF M3
-xwells OUT VDD VSS follower_wells
-
-* DEGENERATION
-* Ls plus the 0.2 nH ground bond sets the real part of the input. 1.6 nH
-* because the drawn gate's 27 fF to ground, behind Lg, scales the real part
-* at the port down to 30 ohm with 1.03 nH
-xls source VSS inductor l=1.6n q=8
-
-* LOAD INDUCTOR
-* Ld across the tank cell, which de-Qs it to a loaded Q near 4 so that a MIM
-* corner detunes it little
-xld VDD_RF drain inductor l=13n q=8
+* BESIDE THE MACRO
+xbeside source drain tank_rf OUT VDD_RF VDD VSS beside
 
 * DECOUPLING
 * Each unit carries its own series poly, so that the on-chip decoupling damps
@@ -44,6 +33,37 @@ xld VDD_RF drain inductor l=13n q=8
 xdecap decap_rf decap_dd VSS decap
 xheads VDD_RF VDD decap_rf decap_dd decap_heads
 .ends lna
+
+* THE DRAWN MACRO
+* The same top level with the macro's extraction in place of the leaf cells and
+* the estimates between them. The decoupling's heads are put into that
+* extraction by the bench runner, beside each unit's series poly. The decoupling
+* meets VDD_RF on the tank's side of the 0.012 ohm of VDD_RF's loop metal here,
+* on the pin's side in lna.
+.subckt lna_drawn RFIN OUT IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 VDD_RF VDD VSS
+xmacro RFIN OUT IREF EN BIAS_TRIM0 BIAS_TRIM1 BIAS_TRIM2 BIAS_TRIM3 CAP_TRIM0 CAP_TRIM1 CAP_TRIM2 CAP_TRIM3 source drain tank_rf VDD VSS glass_ear
+xbeside source drain tank_rf OUT VDD_RF VDD VSS beside
+.ends lna_drawn
+
+* BESIDE THE MACRO
+* What the chip puts at the macro's pins and what Magic makes no device of.
+.subckt beside SOURCE DRAIN TANK_RF OUT VDD_RF VDD VSS
+* Degeneration: Ls plus the 0.2 nH ground bond sets the real part of the input.
+* 1.6 nH because the drawn gate's 27 fF to ground, behind Lg, scales the real
+* part at the port down to 30 ohm with 1.03 nH
+xls SOURCE VSS inductor l=1.6n q=8
+* Load inductor: Ld across the tank cell, which de-Qs it to a loaded Q near 4 so
+* that a MIM corner detunes it little
+xld VDD_RF drain_pin inductor l=13n q=8
+* Tank loop: Ld's terminals are the macro's DRAIN and VDD_RF pins, which are the
+* tank cell's port metals at the macro's edge: metal4 7.8 um wide and 2.4 um long
+* from the top plate, metal3 8 um wide and 2 um long from the bottom plate, 0.026
+* ohm in all at typical, with no via (R20). The extraction keeps capacitance only.
+rloop_drain drain_pin DRAIN sky130_fd_pr__res_generic_m4 w=7.8 l=2.4
+rloop_rf VDD_RF TANK_RF sky130_fd_pr__res_generic_m3 w=8 l=2
+* Well junctions of M3
+xwells OUT VDD VSS follower_wells
+.ends beside
 
 * WELL JUNCTIONS OF M3
 * Magic makes no device of them, so they stand beside the follower, sized from
@@ -57,12 +77,16 @@ xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
 
 * DECOUPLING HEADS
 * The heads of the units' series poly, which the kit's poly model and LVS leave
-* out. Each head is a row of poly contacts and 1.9 um of poly from the row to
-* the body. The units of a rail are equal branches, so their heads lump exactly:
-* 4 x 2 heads of 66 contacts on VDD_RF, 2 x 2 heads of 88 on VDD.
+* out: four units on VDD_RF with heads of 66 contacts, two on VDD with 88.
 .subckt decap_heads VDD_RF VDD RF DD
-rcont_rf VDD_RF heads_rf mrcp1 m=132
-xpoly_rf heads_rf RF sky130_fd_pr__res_generic_po w=22.5 l=3.8 m=4
-rcont_dd VDD heads_dd mrcp1 m=88
-xpoly_dd heads_dd DD sky130_fd_pr__res_generic_po w=30 l=3.8 m=2
+xrf VDD_RF RF poly_heads w=22.5 contacts=66 m=4
+xdd VDD DD poly_heads w=30 contacts=88 m=2
 .ends decap_heads
+
+* HEADS OF ONE SERIES POLY
+* Its two heads in series, each a row of poly contacts and 1.9 um of poly from
+* the row to the body
+.subckt poly_heads A B w=22.5 contacts=66
+rcont A heads mrcp1 m={contacts/2}
+xpoly heads B sky130_fd_pr__res_generic_po w={w} l=3.8
+.ends poly_heads

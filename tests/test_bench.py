@@ -1,5 +1,6 @@
 import argparse
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -464,6 +465,61 @@ xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=98.65 perim=40.38
 def test_every_board_deck_mends_both_well_diodes(deck):
     _, body, _ = bench.read_deck(bench.ROOT / deck)
     assert bench.well_diode_models(body) == [
-        "xdut.xwells.xdpw:diodeint",
-        "xdut.xwells.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+        "xdut.xbeside.xwells.xdpw:diodeint",
+        "xdut.xbeside.xwells.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
     ]
+
+
+def test_the_drawn_board_mends_both_well_diodes():
+    _, body, _ = bench.read_deck(bench.ROOT / "benches" / "gain.sp")
+    assert bench.well_diode_models(bench.drawn_board(body)) == [
+        "xdut.xbeside.xwells.xdpw:diodeint",
+        "xdut.xbeside.xwells.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+    ]
+
+
+# THE DRAWN MACRO
+
+CASES = Path(__file__).parent / "cases" / "macro"
+
+
+def test_heads_beside_each_decoupling_poly():
+    text = bench.with_poly_heads((CASES / "six_polys.spice").read_text())
+    lines = [line for line in text.splitlines() if "res_generic_po" in line or "poly_heads" in line]
+    assert len(lines) == 12
+    assert "X10 net_a X10_heads sky130_fd_pr__res_generic_po w=22.5 l=1.73" in lines
+    assert "X10_h X10_heads VDD_RF poly_heads w=22.5 contacts=66" in lines
+    assert "X15_h X15_heads VDD poly_heads w=30 contacts=88" in lines
+
+
+@pytest.mark.parametrize("case, message", [("five_polys.spice", "holds 5 generic polys"),
+                                           ("unknown_width.spice", "no drawn heads")])
+def test_heads_refused_for_another_decoupling(case, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.with_poly_heads((CASES / case).read_text())
+
+
+def test_drawn_board_swaps_the_one_instance():
+    assert bench.drawn_board(["xdut a b lna", "rload b 0 1k"]) == ["xdut a b lna_drawn", "rload b 0 1k"]
+    for body in (["rload b 0 1k"], ["xdut a b lna", "xdut c d lna"]):
+        with pytest.raises(bench.BenchError, match="expected one xdut"):
+            bench.drawn_board(body)
+
+
+def test_the_macro_is_run_at_fixed_codes():
+    with pytest.raises(bench.BenchError, match="fixed codes"):
+        bench.run("benches/gain.sp", macro=True)
+
+
+def test_both_top_levels_and_the_macro_agree_on_their_pins():
+    top = (bench.ROOT / "spice" / "lna.spice").read_text()
+    macro = (bench.ROOT / "spice" / "glass_ear.spice").read_text()
+    ports = {}
+    for text in (top, macro):
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                ports[words[1]] = words[2:]
+    assert ports["lna"] == ports["lna_drawn"]
+    # the macro has the top level's pins with SOURCE and DRAIN before the supplies
+    assert ports["glass_ear"] == ports["lna"][:-3] + ["SOURCE", "DRAIN"] + ports["lna"][-3:]

@@ -159,26 +159,85 @@ def rename_probes(lines, corner):
     return renamed
 
 
-def corner_from_environment():
+# The drawn macro, whose extraction stands in for the leaf cells and the estimates between them
+MACRO = "glass_ear"
+
+# Contacts in each head of the decoupling's series poly, by the poly's width in um,
+# as layout/decap.tcl draws them; the macro has six such polys and no other generic poly
+POLY_HEAD_CONTACTS = {22.5: 66, 30.0: 88}
+DECAP_POLYS = 6
+
+
+def with_poly_heads(text):
+    """The macro's extraction with both heads of each decoupling poly in series with its body."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x" and "sky130_fd_pr__res_generic_po" in (word.lower() for word in words):
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            width = float(values.get("w", "nan"))
+            contacts = POLY_HEAD_CONTACTS.get(width)
+            if contacts is None:
+                raise BenchError(f"no drawn heads are known for a generic poly {width:g} um wide: {line}")
+            inner = f"{words[0]}_heads"
+            lines.append(" ".join([words[0], words[1], inner] + words[3:]))
+            lines.append(f"{words[0]}_h {inner} {words[2]} poly_heads w={width:g} contacts={contacts}")
+            found += 1
+        else:
+            lines.append(line)
+    if found != DECAP_POLYS:
+        raise BenchError(f"the macro's extraction holds {found} generic polys, not the decoupling's {DECAP_POLYS}")
+    return "\n".join(lines) + "\n"
+
+
+def drawn_board(body):
+    """The board's lines with the drawn macro's top level in place of the leaf cells' one."""
+    swapped, lines = 0, []
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == "xdut" and words[-1].lower() == "lna":
+            line = " ".join(words[:-1] + ["lna_drawn"])
+            swapped += 1
+        lines.append(line)
+    if swapped != 1:
+        raise BenchError(f"expected one xdut instance of lna on the board, found {swapped}")
+    return lines
+
+
+def corner_from_environment(macro=False):
+    """The corner's header and cells: under signoff its extractions, by hand the built views."""
+    drawn = (MACRO,) if macro else DRAWN
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
         text = Path(netlist).read_text()
         views = netlist_views(text)
-        missing = [cell for cell in DRAWN if views.get(cell) != "extracted"]
+        missing = [cell for cell in drawn if views.get(cell) != "extracted"]
         if missing:
             raise BenchError(f"no extracted netlist of {', '.join(missing)} in {netlist}")
+        cells = [f".include {netlist}"]
+        if macro:
+            text = with_poly_heads(text)
+            cells = text.splitlines()
         return {
             "name": os.environ.get("SIGNOFF_CORNER", "?"),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "lines": [f".include {header}", f".include {netlist}"],
+            "lines": [f".include {header}"] + cells,
             "views": views,
             "netlist_text": text,
         }
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("neither SIGNOFF_HEADER nor PDK_ROOT is set")
+    kit = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8 iref=20e-6"]
+    if macro:
+        path = ROOT / "build" / "extracted" / f"{MACRO}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; run make extract")
+        text = with_poly_heads(path.read_text())
+        return {"name": "tt", "vdd": 1.8, "temp": 27.0, "lines": kit + text.splitlines(),
+                "views": {MACRO: "extracted"}, "netlist_text": text}
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no cell netlists in build/xschem; run make first")
@@ -189,8 +248,7 @@ def corner_from_environment():
         "name": "tt",
         "vdd": 1.8,
         "temp": 27.0,
-        "lines": [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
-                  ".param vdd=1.8 iref=20e-6"] + [f".include {cell}" for cell in cells],
+        "lines": kit + [f".include {cell}" for cell in cells],
         "views": {cell.stem: "extracted" if cell.parent.name == "extracted" else "schematic" for cell in cells},
         "netlist_text": "\n".join(cell.read_text() for cell in cells),
     }
@@ -736,16 +794,20 @@ READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kst
 
 # MAIN
 
-def run(deck, codes=None, log=None, returns=None):
+def run(deck, codes=None, log=None, returns=None, macro=False):
     name = Path(deck).stem
     if name not in READOUTS and name not in SWEEPS:
         raise BenchError(f"no readout for bench {name}")
     if returns is not None and name != "two_tone":
         raise BenchError(f"bench {name} takes no load return")
+    if macro and codes is None:
+        raise BenchError("the drawn macro is run at fixed codes")
     title, body, control = read_deck(deck)
     if name in TONE_BENCHES:
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
-    corner = corner_from_environment()
+    if macro:
+        body = drawn_board(body)
+    corner = corner_from_environment(macro)
     print_views(corner)
     control = rename_probes(control, corner)
     spice = open_spice(log)
@@ -845,9 +907,11 @@ def main(argv=None):
     parser.add_argument("--codes", help="BIAS,CAP: skip the trim and hold these codes")
     parser.add_argument("--return", dest="returns", type=parse_return, action="append",
                         help="the two-tone's mixer load return in V, 0 or 1; both when not given")
+    parser.add_argument("--macro", action="store_true",
+                        help="the drawn macro's extraction in place of the leaf cells, at the codes given")
     args = parser.parse_args(argv)
     returns = None if args.returns is None else tuple(args.returns)
-    return run_logged("bench", lambda log, folder: run(args.deck, parse_codes(args.codes), log, returns))
+    return run_logged("bench", lambda log, folder: run(args.deck, parse_codes(args.codes), log, returns, args.macro))
 
 
 if __name__ == "__main__":

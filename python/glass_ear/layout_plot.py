@@ -35,28 +35,41 @@ def leaf_cells(folder):
     return layout
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="glass_ear.layout_plot")
-    parser.add_argument("--gds", default=str(ROOT / "build" / "layout"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "leaf_cells.png"))
-    parser.add_argument("--width", type=int, default=1200)
-    args = parser.parse_args(argv)
-
-    layout = leaf_cells(Path(args.gds))
-    merged = Path(args.gds) / "leaf_cells.gds"
-    layout.write(str(merged))
-
+def render(path, out, width):
+    """One GDS file's top cell, drawn in the kit's layer colours on white."""
+    layout = db.Layout()
+    layout.read(str(path))
     view = lay.LayoutView()
-    view.load_layout(str(merged), True)
+    view.load_layout(str(path), True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = layout.top_cell().dbbox().enlarged(db.DVector(5.0, 5.0))
-    height = int(args.width * box.height() / box.width())
+    height = int(width * box.height() / box.width())
     view.zoom_box(box)
-    view.save_image(args.out, args.width, height)
-    print(f"wrote {args.out}")
+    view.save_image(str(out), width, height)
+    print(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="glass_ear.layout_plot")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--macro", action="store_true", help="the macro as drawn, in place of the six leaf cells")
+    parser.add_argument("--out")
+    parser.add_argument("--width", type=int, default=1200)
+    args = parser.parse_args(argv)
+
+    if args.macro:
+        path = Path(args.gds) / "glass_ear.gds"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing; run make layout")
+        render(path, args.out or ROOT / "doc" / "plots" / "glass_ear.png", args.width)
+        return
+    layout = leaf_cells(Path(args.gds))
+    merged = Path(args.gds) / "leaf_cells.gds"
+    layout.write(str(merged))
+    render(merged, args.out or ROOT / "doc" / "plots" / "leaf_cells.png", args.width)
 
 
 if __name__ == "__main__":
