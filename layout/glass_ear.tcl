@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] helpers.tcl]
 # The macro: the six drawn leaf cells read from their GDS, placed, wired and given their pins.
 # The RF edge is the left one (RFIN, SOURCE, DRAIN and VDD_RF for Lg's pad, Ls and Ld), the
 # decoupling lies along the supply edge at the bottom (VSS), the bias with EN, BIAS_TRIM and IREF
-# takes the right edge with VDD, and OUT and CAP_TRIM leave on the top edge. The tank sits at
+# takes the right edge with VDD, and OUT and CAP_TRIM leave on the top edge. CAP_TRIM rises
+# straight from the bank, which lies at the top, because from the bias's edge its lines would
+# have to cross OUT or DRAIN to reach the bank. The tank sits at
 # the DRAIN and VDD_RF pins in the channel left of the decoupling, beside its VDD_RF rail; the
 # cascode stands on the tank, turned upside down so that its drain row faces it, with the bank
 # over its gate row and the follower beside its drain end. Bias lines run in a channel of metal4
@@ -202,7 +204,9 @@ proc draw_glass_ear {} {
     layout_paint m3 21.9 [expr {$ytank - 29.8}] [expr {$xd + 1.5}] [expr {$ytank - 26.9}]
 
     # PINS
-    # Each on its metal at its edge, in the netlist's port order
+    # Each on its metal at its edge, in the netlist's port order. DRAIN and VDD_RF are the tank's
+    # port metals, painted again in the macro so that its LEF finds them in the top cell.
+    layout_paint m4 0 [expr {$ytank - 9.9}] 2.8 [expr {$ytank - 2.1}]
     set ports [list \
         RFIN m3 0 [expr {$yc + 7.5}] 0.5 [expr {$yc + 8.7}] \
         OUT m4 [expr {$xf + 53.5}] [expr {$top - 0.5}] [expr {$xf + 57.5}] $top \
@@ -224,7 +228,24 @@ proc draw_glass_ear {} {
     layout_ports $ports
 }
 
+# Direction and use of each pin in the LEF, whose pins are the labels' areas and whose other
+# metal is obstruction
+proc glass_ear_pin_kinds {} {
+    set kinds {RFIN input analog OUT output analog IREF input analog EN input signal
+               SOURCE inout analog DRAIN inout analog VDD_RF inout power VDD inout power VSS inout ground}
+    foreach bit {0 1 2 3} {
+        lappend kinds BIAS_TRIM$bit input signal CAP_TRIM$bit input signal
+    }
+    foreach {name class use} $kinds {
+        box values 0 0 0 0
+        findlabel $name
+        port class $class
+        port use $use
+    }
+}
+
 draw_glass_ear
+glass_ear_pin_kinds
 layout_write glass_ear
-lef write build/layout/glass_ear.lef
+lef write build/layout/glass_ear.lef -pinonly
 quit -noprompt
