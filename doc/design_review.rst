@@ -192,7 +192,7 @@ The third plan added the power-down mode, the GNSS-wide band mode, the whole mac
 Macro floorplan review
 ----------------------
 
-The plan's macro floorplan and wiring budgets were reviewed once the sign-off time was inside the aim. R19 and R21 belong to the leaf cells, which are drawn. R20 belongs to the macro's wiring and stands in ``signoff/pending`` under ``glass_ear``. Figures come from the CI run of a70d0c9 unless a line says otherwise.
+The plan's macro floorplan and wiring budgets were reviewed once the sign-off time was inside the aim. R19 and R21 belong to the leaf cells and R20 to the macro's wiring, and all three are built. Figures come from the CI run of a70d0c9 for R19 and R21 and from the CI run of aa8211c for R20, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ The plan's macro floorplan and wiring budgets were reviewed once the sign-off ti
    * - R20
      - The tank's circulating current flows through Ld, the DRAIN and VDD_RF ports and the tank. Two ohms there cost 0.36 dB of gain at every corner, and the extraction keeps capacitance only, so no bench would see it.
      - costs gain margin, most of gnss_gain's at ss_hot
-     - Not built yet. The tank cell brings DRAIN and VDD_RF side by side to one edge, and its own part of the loop is 0.026 ohm of metal3 and metal4 with no via. The macro will place it at Ld's terminals and carry the loop's drawn resistance in the SPICE top level.
-     - Open under ``glass_ear`` in ``signoff/pending``.
+     - The tank cell brings DRAIN and VDD_RF side by side to one edge, and the macro places it at its left edge, in a channel beside the decoupling's VDD_RF rail, so that its port metals are the macro's DRAIN and VDD_RF pins, where the chip connects Ld. The loop then closes inside the tank cell: metal4 7.8 um wide and 2.4 um long and metal3 8 um wide and 2 um long, 0.026 ohm at typical with no via. The SPICE top level carries both as the kit's ``sky130_fd_pr__res_generic_m4`` and ``_m3`` at those widths and lengths beside Ld, so the corners move them. The macro's DRAIN wiring, 4.5 fF in its extraction, replaces the top level's 14 fF estimate, and the tank MIM went from 17.9 to 18.03 um a side (9.4 fF) to keep the resonance where the leaf-cell view had it.
+     - The gain, gnss_gain and kstab rows at every corner with the loop's resistors and the drawn wiring in the SPICE top level: gain 16.23 to 17.51 dB, least GNSS-band gain 15.61 dB at ss_hot, K at least 1.89 (CI). The macro's row ``macro_gain`` on the whole extracted macro at codes 7 and 3: 15.82 to 17.63 dB against 14 dB, and 17.404 dB at tt against 17.398 dB on the leaf-cell view at the same codes (CI).
    * - R21
      - The kit's generic poly model has no term for the heads, while a poly contact is 145 ohm at tt, so the decoupling's series poly would be drawn at 2.4 times its simulated value and damp the supply far less, unseen by LVS and by the extraction.
      - costs supply damping, unseen by every check

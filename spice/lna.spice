@@ -10,9 +10,8 @@ xtank tank_rf drain VSS tank
 
 * WIRING BETWEEN CELLS
 * Each net's capacitance in the macro's extraction less its cells' own, with
-* its coupling to other nets counted to VSS (make wiring, on the extraction of
-* layout/glass_ear.tcl in the commit that drew it). Each cell's own wiring
-* comes with its extracted netlist.
+* its coupling to other nets counted to VSS (make wiring on commit aa8211c, whose
+* macro these are). Each cell's own wiring comes with its extracted netlist.
 cw_rfin RFIN VSS 4.4f
 cw_source source VSS 8.5f
 cw_drain drain VSS 4.5f

@@ -202,7 +202,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Tank resonance lower once extracted
 - Seen: the tank alone with the lumped 13 nH Ld resonates 2.2 to 2.8 % lower extracted than on its schematic (1.6635 against 1.7055 GHz at tt, `signoff run signoff/tank.toml`). In the amplifier with today's codes held, the ss_hot peak fell from 1.461 to 1.434 GHz and the least GNSS-band gain there from 15.51 to 14.81 dB (a scratch deck of the top level, outside CI).
 - Cause: Magic extracts 30.5 fF of metal4 over metal3 between the MIM's plates, which the kit's MIM model most likely holds already, so the overlap is probably counted twice. This was not proven. DRAIN carries 35.5 fF more than the schematic in all.
-- Fix: the tank MIM went from 18.4 to 17.9 um a side. The extracted tank alone then resonates at 1.709 GHz at tt (1.7055 GHz on the first schematic), and the least GNSS-band gain at ss_hot read 15.64 dB (`signoff sim signoff/lna.toml gnss --corner ss_hot` on the six extracted cells, outside CI). The tank's own row takes its limits from the in-circuit GNSS gain, not from the cell's figure. The macro's wiring will move the resonance again.
+- Fix: the tank MIM went from 18.4 to 17.9 um a side. The extracted tank alone then resonates at 1.709 GHz at tt (1.7055 GHz on the first schematic), and the least GNSS-band gain at ss_hot read 15.64 dB (`signoff sim signoff/lna.toml gnss --corner ss_hot` on the six extracted cells, outside CI). The tank's own row takes its limits from the in-circuit GNSS gain, not from the cell's figure. The drawn macro then put 4.5 fF of wiring on DRAIN against the top level's 14 fF estimate, and the MIM went to 18.03 um a side for the 9.5 fF (README, The macro).
 
 ## Tank MIM's plate strip across the route to R_q
 - Seen: the kit's MIM generator always draws a via3 and metal4 strip for the bottom plate along one side, and there it crossed the metal4 route from R_q's head to the top plate.
@@ -250,3 +250,27 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: `follower_gain` read -2.343 dB at ff, 85 C and 1.62 V with res and cap high, against its -2.3 dB (`make -j4 crossings` on commit 4d11091, outside CI). At the four corners it reads -2.09 dB at worst, and the amplifier's tone gain at that crossing is 16.50 dB.
 - Cause: not traced. There the sink carries 3.26 mA and OUT sits at 0.74 V. The follower's drawn wiring at OUT is the same at every condition, and the row's limit comes from the gain budget at typical.
 - Fix: none. The miss is listed in the README's crossing table. The same OUT wiring as in the note above is the lever.
+
+## Trim lines from the bias's edge
+- Seen: while the macro was placed, the plan's floorplan put the bias with the trim, EN and IREF pins on the edge opposite the RF edge. The bank, beside the cascode's gate and source at the RF edge, takes its bit lines at one end of its trunks, and any route from the bias's edge to that end crossed either OUT, which leaves the follower for the top edge, or DRAIN, between the cascode's drain end and the follower.
+- Cause: the cascode has its gate and source at one end and its drain at the other, and the bank has its gate bar at one end and its trunks at the other, so the bank's bit lines start on the same side of the drain chain as OUT's edge.
+- Fix: CAP_TRIM leaves on the top edge straight above the bank, and EN, BIAS_TRIM and IREF stay on the bias's edge. No static line crosses an RF net.
+
+## The macro's first DRC
+- Seen: the first drawing of the macro failed DRC in both decks (`signoff run signoff/glass_ear.toml`): metal3 closer than 0.4 um to metal3 wider than 3 um where the bank's S corner met the ends of its bit trunks and where ENB's via stack stood beside the bias's VSS plane; metal5 enclosing via4 by 0.3 um against 0.31; and via2 of the tank's VSS tie within 0.1 um of the decoupling's MIM.
+- Cause: the shared via stack puts 0.1 um of metal around its cut region, which is too little for via4's metal5, and the wide-metal spacing of the two planes was not counted.
+- Fix: via4 regions get metal5 0.25 um around them; the S corner stops 0.4 um short of the trunks' ends; ENB's stack moved 0.4 um right; the tank's VSS tie stands in the channel and reaches the decoupling's plane on metal3. LVS and the LEF check passed on the first drawing.
+
+## Too few via4 cuts on SOURCE
+- Seen: counting the cuts in the GDS, the first SOURCE route stood on the cascode's S row with 2 via4 cuts, 0.2 ohm, which put the route from the bank's trunk to the row at about 0.35 ohm against its 0.3 ohm budget. RFIN's straps had one cut each.
+- Cause: the S row's metal4 is 2 um high, so via4 fits in one row only, and the pad spanned only the route's width.
+- Fix: a metal5 pad along the S row with 6 cuts (0.07 ohm), 0.21 ohm in all, and one pad along the gate row with 5 cuts for both of RFIN's straps. The drain's via row was lowered 0.45 um so that the S pad can pass over it at metal5's spacing.
+
+## The macro's first LEF
+- Seen: Magic's `lef write` gave every pin the whole of its net's geometry, down to local interconnect inside the cells, so a router could have met RFIN on M1's gate row. With `-pinonly` DRAIN came out 0.4 um high instead of 7.6 um.
+- Cause: DRAIN's pin is the tank cell's port metal, and the top cell held only its label there.
+- Fix: `lef write -pinonly`, with each pin's direction and use set from its label, and DRAIN's port metal painted again in the top cell. Each pin is now its label's area at the edge, and the rest of the metal is obstruction.
+
+## Two planted faults that no longer applied
+- Seen: after the top level's tank loop and the tank MIM changed, `git apply --check` refused `bias_bit_weight.patch` and `tank_resistor_length.patch`, found by dry-running every patch before a CI run.
+- Fix: both patches take the new lines as context and make the same slips as before.
