@@ -273,7 +273,7 @@ make check    # unit tests, signoff run on every configuration in signoff/, the 
 
 The sign-off tool `signoff` must be installed on the machine (the project's CI machine has it). It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints. The project also needs ngspice with its shared library, xschem, Magic, OpenVAF and the SKY130 kit under `PDK_ROOT`.
 
-While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other deck benches' names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `python -m glass_ear.power_down --codes 7,3` does the same for the power-down bench. `make wiring` prints each net's wiring capacitance in the macro's extraction less its cells' own. `make -j4 crossings` runs the crossing conditions. `make -j3 intercepts` runs the model bench with its compression sweep at ss_hot, ss_cold and ff_cold, where sign-off runs none. `make plots` redraws the datasheet's curves, the wake-up record and the plot of the six drawn cells in `doc/plots/`. It trims and simulates the extracted cells at each corner (`benches/curves.toml`), runs the model, two-tone and power-down benches and a wide transistor compression sweep at tt, and needs matplotlib and KLayout's Python module. On commit 1af3447 the wide sweep was stopped unfinished after 13 minutes. It runs 22 levels of 60 ns on 10 ps steps, and at about 2.8 s of processor time for each ns of tone on the extracted core it needs close to an hour. None of these targets is part of CI.
+While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. `make bench-nf` (and the other deck benches' names) runs a bench at typical with bias code 7 and cap code 3 held and no trim, on the drawn cells as `make extract` has them from signoff. `python -m glass_ear.power_down --codes 7,3` does the same for the power-down bench. `make wiring` prints each net's wiring capacitance in the macro's extraction less its cells' own. `make -j4 crossings` runs the crossing conditions. `make -j3 intercepts` runs the model bench with its compression sweep at ss_hot, ss_cold and ff_cold, where sign-off runs none. `make plots` redraws the datasheet's curves, the wake-up record and the plots of the six drawn cells and of the macro in `doc/plots/`. It trims and simulates the extracted cells at each corner (`benches/curves.toml`), runs the model, two-tone and power-down benches and a wide transistor compression sweep at tt, and needs matplotlib and KLayout's Python module. On commit 1af3447 the wide sweep was stopped unfinished after 13 minutes. It runs 22 levels of 60 ns on 10 ps steps, and at about 2.8 s of processor time for each ns of tone on the extracted core it needs close to an hour. None of these targets is part of CI.
 
 ## Layout of the repository
 
