@@ -33,13 +33,13 @@ proc draw_glass_ear {} {
     set yc 184.0            ;# bottom of the cascode, the follower and the bias, over the channel's tracks
     set ytank [expr {$yc - 1.5}]            ;# top of the tank
     set xc 0.075            ;# the cascode's left end, its ring on the edge
-    set gap 1.5             ;# cascode's top to the bank's bottom
+    set gap 1.5             ;# cascode's top to the bank's bottom: room for the metal1 ties between their rings
     set yc_top [expr {$yc + 11.4}]
     set xb [expr {$xc + 7.7}]               ;# the bank's S trunk end over the cascode's S row
     set yb_top [expr {$yc_top + $gap + 61.6}]
-    set xf 60.0             ;# follower, IN facing the cascode's drain end
+    set xf 60.0             ;# follower, IN facing the cascode's drain end past the 2.4 um metal3 jog to it
     set xbias [expr {$width - 7.0 - 131.0}] ;# 7 um right of the bias for ENB's and VDD's risers
-    set top [expr {$yb_top + 1.5}]
+    set top [expr {$yb_top + 1.5}]  ;# room over the bank's ring for the CAP_TRIM pins
 
     cellname create glass_ear
     glass_ear_read
@@ -56,7 +56,9 @@ proc draw_glass_ear {} {
     load glass_ear
 
     # Channel tracks on metal4, 0.6 um wide at a 1.4 um pitch, which leaves room for a via4 pad
-    # on each, under the cascode, the follower and the bias
+    # on each, under the cascode, the follower and the bias: the lowest 0.6 um over the
+    # decoupling's top edge, whose plates' metal4 ends at 177.5, the highest one's via4 pad 0.56 um
+    # under the bias's lowest metal4
     set track(ENB) 178.9
     set track(VB4) 180.3
     set track(VCAS) 181.7

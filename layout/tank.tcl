@@ -7,7 +7,7 @@ proc draw_tank {} {
     set half [expr {$side/2}]
     set cx [expr {$half + 0.93}]    ;# MIM centre, its bottom plate at the left edge
     set cy [expr {$half + 2.2}]     ;# bottom plate 2 um above the port edge
-    set rx 24.0             ;# R_q centre, its ring 1.5 um clear of the bottom plate
+    set rx 24.0             ;# R_q centre, its ring 1.37 um clear of the 18.03 um MIM's bottom plate
     set ry 9.0
     set width 26.8
 

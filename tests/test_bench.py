@@ -492,6 +492,21 @@ def test_heads_beside_each_decoupling_poly():
     assert "X15_h X15_heads VDD poly_heads w=30 contacts=88" in lines
 
 
+def test_heads_come_from_the_top_level():
+    top = (bench.ROOT / "spice" / "lna.spice").read_text()
+    assert bench.poly_heads(top) == ({22.5: 66, 30.0: 88}, 6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt decap_heads A B C D\n.ends\n", "no decap_heads"),
+    (".subckt decap_heads A B C D\nxrf A C poly_heads w=22.5 m=4\n.ends\n", "unparsed line"),
+    (".subckt decap_heads A B C D\nxrf A C other w=22.5 contacts=66\n.ends\n", "unparsed line"),
+])
+def test_heads_refused_from_a_top_level_without_them(text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.poly_heads(text)
+
+
 @pytest.mark.parametrize("case, message", [("five_polys.spice", "holds 5 generic polys"),
                                            ("unknown_width.spice", "no drawn heads")])
 def test_heads_refused_for_another_decoupling(case, message):

@@ -162,21 +162,36 @@ def rename_probes(lines, corner):
 # The drawn macro, whose extraction stands in for the leaf cells and the estimates between them
 MACRO = "glass_ear"
 
-# Contacts in each head of the decoupling's series poly, by the poly's width in um,
-# as layout/decap.tcl draws them; the macro has six such polys and no other generic poly
-POLY_HEAD_CONTACTS = {22.5: 66, 30.0: 88}
-DECAP_POLYS = 6
+def poly_heads(top_text):
+    """Contacts in each head of the decoupling's series polys by the poly's width in um, and how
+    many polys there are, from the top level's decap_heads; the macro has no other generic poly."""
+    bodies, _ = subcircuits(top_text.splitlines())
+    contacts, count = {}, 0
+    for line in bodies.get("decap_heads", []):
+        words = line.split()
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        names = [word.lower() for word in words if "=" not in word]
+        if names[-1] != "poly_heads" or "contacts" not in values or "w" not in values:
+            raise BenchError(f"unparsed line in decap_heads: {line}")
+        contacts[float(values["w"])] = int(values["contacts"])
+        count += int(values.get("m", "1"))
+    if not contacts:
+        raise BenchError("the top level has no decap_heads to take the heads from")
+    return contacts, count
 
 
-def with_poly_heads(text):
+def with_poly_heads(text, top_text=None):
     """The macro's extraction with both heads of each decoupling poly in series with its body."""
+    if top_text is None:
+        top_text = (ROOT / "spice" / "lna.spice").read_text()
+    head_contacts, polys = poly_heads(top_text)
     lines, found = [], 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0].lower() == "x" and "sky130_fd_pr__res_generic_po" in (word.lower() for word in words):
             values = dict(word.split("=", 1) for word in words if "=" in word)
             width = float(values.get("w", "nan"))
-            contacts = POLY_HEAD_CONTACTS.get(width)
+            contacts = head_contacts.get(width)
             if contacts is None:
                 raise BenchError(f"no drawn heads are known for a generic poly {width:g} um wide: {line}")
             inner = f"{words[0]}_heads"
@@ -185,8 +200,8 @@ def with_poly_heads(text):
             found += 1
         else:
             lines.append(line)
-    if found != DECAP_POLYS:
-        raise BenchError(f"the macro's extraction holds {found} generic polys, not the decoupling's {DECAP_POLYS}")
+    if found != polys:
+        raise BenchError(f"the macro's extraction holds {found} generic polys, not the decoupling's {polys}")
     return "\n".join(lines) + "\n"
 
 

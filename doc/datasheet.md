@@ -157,7 +157,7 @@ Each leaf cell is drawn by its own Magic script in `layout/` on the shared proce
 
 ## Simulating the macro
 
-The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the six drawn cells and the macro as extracted, `make extract` writes `build/extracted/`. The top level `lna` carries what the cells' extraction leaves out: the wiring capacitance between the cells from the macro's extraction, the tank loop's metal as the kit's metal resistors, M3's well junctions (subcircuit `follower_wells`), sized from the drawn wells, and the decoupling's poly heads (subcircuit `decap_heads`), which the kit's poly model and LVS do not see. Ls, Ld, the loop's metal and the junctions stand in the subcircuit `beside`, which `lna_drawn` puts around the macro's own extraction with the same pins; there the heads must be put beside each of the decoupling's six series polys in the extraction, as `python/glass_ear/bench.py` does with `--macro`. The follower's and the decoupling's own benches use the same two subcircuits. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xbeside.xwells.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
+The SPICE view is the top level `spice/lna.spice` with the lumped inductor model `spice/inductor.spice` and the leaf cells, which `make netlists` writes to `build/xschem/` from the xschem schematics. For the six drawn cells and the macro as extracted, `make extract` writes `build/extracted/`. The top level `lna` carries what the cells' extraction leaves out: the wiring capacitance between the cells from the macro's extraction, the tank loop's metal as the kit's metal resistors, M3's well junctions (subcircuit `follower_wells`), sized from the drawn wells, and the decoupling's poly heads (subcircuit `decap_heads`), which the kit's poly model and LVS do not see. Ls, Ld, the loop's metal and the junctions stand in the subcircuit `beside`, which `lna_drawn` puts around the macro's own extraction with the same pins; there the heads must be put beside each of the decoupling's six series polys in the extraction, as `python/glass_ear/bench.py` does with `--macro`, taking each head's contacts and the number of polys from `decap_heads`, so that the two views share one record of the drawn heads. The follower's and the decoupling's own benches use the same two subcircuits. The board of every bench is `benches/board.spice`. Load the kit with `libs.tech/combined/sky130.lib.spice` of sky130A, and set `ngbehavior=hsa` before the circuit loads. Drive EN, which the board holds high through 1 kohm, and feed IREF from a source with a real compliance, as the board's PMOS mirror does, because an ideal current source into the opened pin drives it to kilovolts in power-down. After each load and each `reset`, set the series resistance of M3's two well diodes to 0 (`altermod xdut.xbeside.xwells.xdpw:diodeint rs=0`, and likewise `xdnw`'s card), as `bench.load` does. The kit's cards give 900e-12, which ngspice divides by the area to about 1e-11 ohm, and the solver then holds KCL at OUT to microamps only, which a power-down run shows as a wandering OUT.
 
 The Verilog-A view is `model/lna.va`, which `make model` compiles with OpenVAF to `build/model/lna.osdi`. `model/lna.spice` is a drop-in subcircuit `lna` with the same pins. Load the OSDI file (`osdi build/model/lna.osdi`) before the circuit, and define each of the global parameters `lna_*` that the subcircuit names. The model bench (`python -m glass_ear.model`) prints them at each corner. At tt, with bias code 7 and cap code 3, the CI run of commit aa8211c gave the values below, but for c3, which comes from the CI run of commit f70a8f0, because the bench prints the fitted c3 from the source EMF and not the value inside the model:
 

@@ -262,12 +262,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Fix: via4 regions get metal5 0.25 um around them; the S corner stops 0.4 um short of the trunks' ends; ENB's stack moved 0.4 um right; the tank's VSS tie stands in the channel and reaches the decoupling's plane on metal3. LVS and the LEF check passed on the first drawing.
 
 ## Too few via4 cuts on SOURCE
-- Seen: counting the cuts in the GDS, the first SOURCE route stood on the cascode's S row with 2 via4 cuts, 0.2 ohm, which put the route from the bank's trunk to the row at about 0.35 ohm against its 0.3 ohm budget. RFIN's straps had one cut each.
+- Seen: counting the cuts in the first drawing's GDS (a KLayout count by hand, outside CI), the first SOURCE route stood on the cascode's S row with 2 via4 cuts, 0.2 ohm, which put the route from the bank's trunk to the row at about 0.35 ohm against its 0.3 ohm budget. RFIN's straps had one cut each.
 - Cause: the S row's metal4 is 2 um high, so via4 fits in one row only, and the pad spanned only the route's width.
 - Fix: a metal5 pad along the S row with 6 cuts (0.07 ohm), 0.21 ohm in all, and one pad along the gate row with 5 cuts for both of RFIN's straps. The drain's via row was lowered 0.45 um so that the S pad can pass over it at metal5's spacing.
 
 ## The macro's first LEF
-- Seen: Magic's `lef write` gave every pin the whole of its net's geometry, down to local interconnect inside the cells, so a router could have met RFIN on M1's gate row. With `-pinonly` DRAIN came out 0.4 um high instead of 7.6 um.
+- Seen: in `build/layout/glass_ear.lef` of the first drawing, read by hand, Magic's `lef write` had given every pin the whole of its net's geometry, down to local interconnect inside the cells, so a router could have met RFIN on M1's gate row. With `-pinonly` DRAIN came out 0.4 um high instead of 7.6 um.
 - Cause: DRAIN's pin is the tank cell's port metal, and the top cell held only its label there.
 - Fix: `lef write -pinonly`, with each pin's direction and use set from its label, and DRAIN's port metal painted again in the top cell. Each pin is now its label's area at the edge, and the rest of the metal is obstruction.
 
