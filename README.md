@@ -130,7 +130,7 @@ The figures come from the CI run of aa8211c, where the tank carries the 18.03 um
 
 ### CI
 
-`.ci/run` on a clean clone of commit aa8211c took 1265 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench and the macro's configuration beside them. The figures above come from that run. The clean-clone run of 3a3bff5, before the macro, took 1237 s, and earlier ones of a70d0c9 and 5108223 took 1390 and 1179 s. A run of a64a032, the macro before its LEF's pins were made its labels' areas, was stopped by hand in its check stage and gave no figures.
+`.ci/run` on a clean clone of commit aa8211c took 1265 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench and the macro's configuration beside them. The figures above come from that run. The clean-clone run of 3a3bff5, before the macro, took 1237 s, and earlier ones of a70d0c9 and 5108223 took 1390 and 1179 s. A run of a64a032, the macro before its LEF's pins were made its labels' areas, was stopped by hand in its check stage and gave no figures. A clean-clone run of 5e30e50, which takes the decoupling heads for the macro's row from the top level and adds reasons beside sizes, passed in 1277 s (install 2 s, build 43 s, check 1232 s) with a `values.csv` equal to that of aa8211c in every configuration.
 
 | Stage | Time in the CI run of commit aa8211c (total 1265 s) |
 |---|---|
