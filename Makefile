@@ -7,7 +7,7 @@ DRAWN := cascode capbank bias follower tank decap
 GDS := $(DRAWN:%=build/layout/%.gds)
 MACRO := build/layout/glass_ear.gds build/layout/glass_ear.lef
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := nf gain s11 kstab bias power tone two_tone
+BENCHES := nf gain s11 kstab bias power tone two_tone ct_range
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_high_vdd tt_rc_low tt_rc_high
 CROSSING_BENCHES := bias tone capbank power_down
 CELL_CROSSING_BENCHES := follower_gain tank_resonance decap_impedance

@@ -538,3 +538,90 @@ def test_both_top_levels_and_the_macro_agree_on_their_pins():
     assert ports["lna"] == ports["lna_drawn"]
     # the macro has the top level's pins with SOURCE and DRAIN before the supplies
     assert ports["glass_ear"] == ports["lna"][:-3] + ["SOURCE", "DRAIN"] + ports["lna"][-3:]
+
+
+# CAP TRIM RANGE
+
+class InputStage(bench.Circuit):
+    """A series-resonant input: 50 ohm, L and the total Ct (floor + code x step + the probe),
+    and a held gate that reads the same Ct at each code."""
+
+    def __init__(self, floor, step, inductance, sign=1.0):
+        super().__init__(self, 1.8)
+        self.floor, self.step, self.inductance, self.sign = floor, step, inductance, sign
+        self.held_bits = [0, 0, 0, 0]
+        self.probe = 0.0
+        self.cap_code = None
+
+    def command(self, text):
+        words = text.replace("=", " ").split()
+        if words[0] == "alter" and words[1].startswith("vheld_t"):
+            self.held_bits[int(words[1][-1])] = round(float(words[-1]) / self.vdd)
+        elif words[0] == "alter" and words[1] == "c.xdut.cmatch_probe":
+            self.probe = float(words[-1])
+        return []
+
+    def hold_codes(self, bias, cap):
+        self.cap_code = cap
+
+    def analysis(self, line):
+        if line == "op":
+            return {"op1": {name: np.array([0.5]) for name in ("rfin", "xdut.source", "xdut.drain", "xdut.vcas",
+                                                               "xdut.rep", "vss")}}
+        words = line.split()
+        freq = np.linspace(float(words[3]), float(words[4]), int(words[2]))
+        omega = 2 * np.pi * freq
+        if int(words[2]) == 1:
+            code = sum(bit << index for index, bit in enumerate(self.held_bits))
+            ct = self.floor + code * self.step
+            return {"ac1": {"frequency": freq, "vheld_g#branch": self.sign * 1j * omega * ct}}
+        ct = self.floor + self.cap_code * self.step + self.probe
+        zin = 50 + 1j * (omega * self.inductance - 1 / (omega * ct))
+        return {"ac2": matched_sweep(zin, freq)}
+
+
+def balanced_ct(inductance):
+    # the series Ct whose reactance is equal and opposite at the L1 band's edges
+    low, high = (2 * np.pi * edge for edge in bench.BAND)
+    return 1 / (inductance * low * high)
+
+
+def test_ct_range_finds_the_match_between_codes():
+    inductance = 1 / ((2 * np.pi * 1.575e9) ** 2 * 263e-15)
+    stage = InputStage(200e-15, 10e-15, inductance)
+    figures = bench.ct_range(stage, stage, (7, 6), lambda lines: None)
+    match = balanced_ct(inductance)
+    assert figures["ct_match_ff"] == pytest.approx(match * 1e15, abs=0.1)
+    assert figures["ct_code0_ff"] == pytest.approx(200.0)
+    assert figures["ct_code15_ff"] == pytest.approx(350.0)
+    assert figures["floor_ratio"] == pytest.approx(200e-15 / match, rel=5e-4)
+    assert figures["top_ratio"] == pytest.approx(350e-15 / match, rel=5e-4)
+    assert stage.probe == 0 and stage.cap_code == 6
+
+
+def test_ct_range_refuses_a_match_below_code_0():
+    inductance = 1 / ((2 * np.pi * 1.575e9) ** 2 * 180e-15)
+    stage = InputStage(200e-15, 10e-15, inductance)
+    with pytest.raises(ValueError, match="grid's end"):
+        bench.ct_range(stage, stage, (7, 0), lambda lines: None)
+
+
+def test_ct_range_refuses_a_gate_that_reads_no_capacitance():
+    stage = InputStage(200e-15, 10e-15, 1e-9, sign=-1.0)
+    with pytest.raises(ValueError, match="not a capacitance"):
+        bench.ct_range(stage, stage, (7, 6), lambda lines: None)
+
+
+def test_match_probe_goes_inside_the_top_level():
+    body = ["xdut a b lna", ".subckt lna RFIN OUT", "xcascode RFIN source", ".ends lna"]
+    assert bench.with_match_probe(body)[2] == "cmatch_probe RFIN source 0"
+    for body in (["xdut a b lna"], [".subckt lna A", ".ends", ".subckt lna B", ".ends"]):
+        with pytest.raises(bench.BenchError, match="one .subckt lna"):
+            bench.with_match_probe(body)
+
+
+def test_match_probe_meets_the_top_level_nets():
+    _, body, _ = bench.read_deck(bench.ROOT / "benches" / "ct_range.sp")
+    lines = bench.with_match_probe(body)
+    top = lines[lines.index(next(line for line in lines if line.lower().startswith(".subckt lna "))):]
+    assert any(line.split()[:3] == ["xcascode", "RFIN", "source"] for line in top)

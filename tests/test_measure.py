@@ -4,10 +4,12 @@ import numpy as np
 import pytest
 
 from glass_ear.measure import (
+    capacitance,
     db10,
     db20,
     im3_slope,
     intercepts,
+    least_point,
     line_amplitudes,
     nf_db,
     nf_from_gain,
@@ -249,6 +251,50 @@ def test_worst_in_band_refused(freq, values):
 def test_worst_in_band_reversed_band_refused():
     with pytest.raises(ValueError):
         worst_in_band([1.56e9, 1.59e9], [-20.0, -20.0], 1.585e9, 1.565e9)
+
+
+
+# CAPACITANCE
+
+def test_capacitance_of_a_known_current():
+    omega = 2 * math.pi * F_L1
+    assert capacitance(1j * omega * 250e-15 * 0.5, 0.5, F_L1) == pytest.approx(250e-15)
+    assert capacitance(3e-6 + 1j * omega * 250e-15, 1.0, F_L1) == pytest.approx(250e-15)
+    assert capacitance(1j * omega * 250e-15, 1.0, 2 * F_L1) == pytest.approx(125e-15)
+
+
+@pytest.mark.parametrize("current, drive, freq", [
+    (-1j * 2e-3, 1.0, F_L1),
+    (2e-3, 1.0, F_L1),
+    (1j * 2e-3, 0.0, F_L1),
+    (1j * 2e-3, 1.0, 0.0),
+    (complex("nan"), 1.0, F_L1),
+    ("bad", 1.0, F_L1),
+])
+def test_capacitance_refused(current, drive, freq):
+    with pytest.raises(ValueError):
+        capacitance(current, drive, freq)
+
+
+def test_least_point_in_both_orders():
+    x = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert least_point(x, [-10.0, -14.0, -12.0, -11.0, -9.0]) == (2.0, -14.0)
+    assert least_point(x, [-9.0, -11.0, -12.0, -14.0, -10.0]) == (4.0, -14.0)
+    assert least_point(x, [-9.0, -14.0, -14.0, -11.0, -10.0]) == (2.0, -14.0)
+
+
+@pytest.mark.parametrize("x, values", [
+    ([1.0, 2.0, 3.0], [-14.0, -12.0, -10.0]),
+    ([1.0, 2.0, 3.0], [-10.0, -12.0, -14.0]),
+    ([1.0, 3.0, 2.0], [-10.0, -14.0, -12.0]),
+    ([1.0, 2.0, 3.0], [-10.0, float("nan"), -12.0]),
+    ([1.0, 2.0, 3.0], [-10.0, -14.0]),
+    ([1.0, 2.0], [-10.0, -14.0]),
+    ([1.0, 2.0, 3.0], ["-10", "bad", "-12"]),
+])
+def test_least_point_refused(x, values):
+    with pytest.raises(ValueError):
+        least_point(x, values)
 
 
 # TONE

@@ -802,7 +802,88 @@ def two_tone(spice, circuit, codes, out, returns=TWO_TONE_RETURNS_V, step=TWO_TO
     return figures
 
 
-SWEEPS = {"compression": compression_sweep, "two_tone": two_tone}
+# CAP TRIM RANGE
+
+# The held copy of the input stage takes the trimmed amplifier's operating point at each node
+HELD_NODES = {"vheld_g": "rfin", "vheld_s": "xdut.source", "vheld_d": "xdut.drain",
+              "vheld_vcas": "xdut.vcas", "vheld_rep": "xdut.rep", "vheld_vss": "vss"}
+HELD_GATE = "vheld_g"
+
+# An ideal capacitor from RFIN to SOURCE inside the top level, swept on top of a code to find the
+# Ct that gives the least worst-in-band S11 without the code's quantisation. It is 0 in the trim.
+MATCH_PROBE = "cmatch_probe"
+MATCH_POINTS = 11  # across the L1 band, 2 MHz apart
+COARSE_POINTS = 17  # over two codes' worth of Ct
+FINE_POINTS = 21  # over two coarse steps about the coarse least
+
+
+def with_match_probe(body):
+    """The deck's lines with the probe capacitor inside the top level, from its RFIN to its SOURCE."""
+    lines, found = [], 0
+    for line in body:
+        lines.append(line)
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lna":
+            lines.append(f"{MATCH_PROBE} RFIN source 0")
+            found += 1
+    if found != 1:
+        raise BenchError(f"expected one .subckt lna in the deck, found {found}")
+    return lines
+
+
+def worst_s11_with_probe(circuit, probe_farad, band=trim.DEFAULT_BAND):
+    low, high = band_edges(band)
+    circuit.spice.command(f"alter c.xdut.{MATCH_PROBE} = {probe_farad:.6e}")
+    ac = only(circuit.analysis(f"ac lin {MATCH_POINTS} {low:g} {high:g}"), "ac")
+    s11 = measure.db20(np.abs(input_reflection(ac)))
+    return measure.worst_in_band(np.real(need(ac, "frequency")), s11, low, high)
+
+
+def held_gate_ct(circuit, codes):
+    """Ct of the held cascode and bank at each cap code, from the held gate's current with S driven."""
+    spice = circuit.spice
+    op = only(circuit.analysis("op"), "op")
+    for source, node in HELD_NODES.items():
+        level = float(np.real(need(op, f"v({node})"))[0])
+        spice.command(f"alter {source} dc = {level:.9g}")
+    values = {}
+    for code in codes:
+        _, bits = trim.code_bits(0, code)
+        for index, level in enumerate(circuit.levels(bits)):
+            spice.command(f"alter vheld_t{index} dc = {level:g}")
+        ac = only(circuit.analysis(f"ac lin 1 {F0:.8g} {F0:.8g}"), "ac")
+        values[code] = measure.capacitance(need(ac, f"i({HELD_GATE})")[0], 1.0, F0)
+    return values
+
+
+def ct_range(spice, circuit, codes, out):
+    bias_code, cap_code = codes
+    ct = held_gate_ct(circuit, trim.CODES)
+    out([f"gate_ct code={code} ct_ff={value * 1e15:.4f}" for code, value in ct.items()])
+
+    # The trim's pick has no better neighbour, so the least lies between the codes on either side
+    base = max(cap_code - 1, trim.CODES[0])
+    top = min(base + 2, trim.CODES[-1])
+    span = (ct[top] - ct[base]) * 2 / (top - base)
+    circuit.hold_codes(bias_code, base)
+    grid = np.linspace(0.0, span, COARSE_POINTS)
+    worst = [worst_s11_with_probe(circuit, value) for value in grid]
+    coarse, _ = measure.least_point(grid, worst)
+    pitch = grid[1] - grid[0]
+    grid = np.linspace(coarse - pitch, coarse + pitch, FINE_POINTS)
+    worst = [worst_s11_with_probe(circuit, value) for value in grid]
+    probe, least = measure.least_point(grid, worst)
+    circuit.spice.command(f"alter c.xdut.{MATCH_PROBE} = 0")
+    circuit.hold_codes(bias_code, cap_code)
+
+    match = ct[base] + probe
+    return {"ct_code0_ff": ct[trim.CODES[0]] * 1e15, "ct_code15_ff": ct[trim.CODES[-1]] * 1e15,
+            "ct_pick_ff": ct[cap_code] * 1e15, "ct_match_ff": match * 1e15, "match_s11_db": least,
+            "floor_ratio": ct[trim.CODES[0]] / match, "top_ratio": ct[trim.CODES[-1]] / match,
+            "pick_code": cap_code}
+
+
+SWEEPS = {"compression": compression_sweep, "two_tone": two_tone, "ct_range": ct_range}
 READOUTS = {"nf": read_nf, "gain": read_gain, "s11": read_s11, "kstab": read_kstab,
             "bias": read_bias, "power": read_power, "tone": read_tone, "gnss": read_gnss}
 
@@ -822,6 +903,8 @@ def run(deck, codes=None, log=None, returns=None, macro=False):
         body = [tone_source(line) if line.startswith("vsource") else line for line in body]
     if macro:
         body = drawn_board(body)
+    if name == "ct_range":
+        body = with_match_probe(body)
     corner = corner_from_environment(macro)
     print_views(corner)
     control = rename_probes(control, corner)

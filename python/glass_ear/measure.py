@@ -212,6 +212,39 @@ def worst_in_band(freq, values, fmin, fmax):
     return float(values[_band(freq, fmin, fmax)].max())
 
 
+
+# CAPACITANCE
+
+def capacitance(current, drive, freq):
+    """Capacitance that carries a complex current for a complex drive across it at freq; the current
+    is taken into the held end, so a capacitor reads positive."""
+    try:
+        current, drive = complex(current), complex(drive)
+    except (TypeError, ValueError):
+        raise ValueError("current and drive must be numbers") from None
+    freq = _scalar("freq", freq)
+    if not (np.isfinite(current) and np.isfinite(drive)) or drive == 0 or freq <= 0:
+        raise ValueError("capacitance needs a finite current, a drive and a positive frequency")
+    value = (current / drive).imag / (2 * math.pi * freq)
+    if value <= 0:
+        raise ValueError(f"the admittance reads {value:.3e} F, not a capacitance")
+    return value
+
+
+def least_point(x, values):
+    """Abscissa of the least value on a grid, refused where the least lies at an end of it, since
+    the minimum may then lie beyond the grid. Of equal values the lower abscissa is taken."""
+    x = _vector("x", x, minimum=3)
+    values = _vector("values", values, minimum=3)
+    _same_length(x=x, values=values)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
+    index = int(np.argmin(values))
+    if index in (0, x.size - 1):
+        raise ValueError(f"the least value lies at the grid's end, x = {x[index]:.6g}")
+    return float(x[index]), float(values[index])
+
+
 # TONE
 
 def _resampled(time, v, t_start, duration, shortest, count):
