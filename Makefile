@@ -9,7 +9,7 @@ MACRO := build/layout/glass_ear.gds build/layout/glass_ear.lef
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := nf gain s11 kstab bias power tone two_tone ct_range
 CROSSINGS := ss_cold_rc_low ff_hot_low_vdd ff_hot_high_vdd tt_rc_low tt_rc_high
-CROSSING_BENCHES := bias tone capbank power_down
+CROSSING_BENCHES := bias tone capbank ct_range power_down
 CELL_CROSSING_BENCHES := follower_gain tank_resonance decap_impedance
 CURVE_CORNERS := tt ss_hot ss_cold ff_cold
 INTERCEPT_CORNERS := ss_hot ss_cold ff_cold
@@ -103,7 +103,7 @@ times:
 
 # one bench at typical and the codes that the trim picks there, while designing
 $(BENCHES:%=bench-%): bench-%: extract
-	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 7,3
+	$(PYTHON) -m glass_ear.bench benches/$*.sp --codes 8,5
 
 # the crossing runs, outside CI: each trimmed bench of CROSSING_BENCHES (benches/crossings.toml)
 # and each drawn cell's own bench (benches/cell_crossings.toml) at each condition of

@@ -18,8 +18,8 @@ First review
    * - R1
      - The bank was centred on Ct = 1/(w0^2 (Lg + Ls)) and ignored the pad, M1's Miller capacitance and the plate loads, so code 0 stayed above the needed Ct at the ss corners and the best S11 was -7.5 to -8.4 dB.
      - blocks s11
-     - The sizing script solves the whole input network for Ct and Ls and takes Q_L from the port-to-gate gain. The bank's mid code sits on the typical Ct.
-     - ``s11`` row at every corner (CI). The trim's cap code at tt, printed by every trimmed bench, lies inside the range. The network solve's unit tests with known answers (``tests/test_sizing.py``, CI).
+     - The sizing script solves the whole input network for Ct and Ls and takes Q_L from the port-to-gate gain. Code 0 must lie below the Ct that the match takes at every corner.
+     - ``s11`` row at every corner (CI). The ``ct_floor`` and ``ct_top`` rows at every corner (CI). The network solve's unit tests with known answers (``tests/test_sizing.py``, CI).
    * - R2
      - Off switches keep 12 to 25 % of their units, so a bank sized on drawn values spans less than +-20 % of Ct.
      - misses a requirement
@@ -218,6 +218,24 @@ The plan's macro floorplan and wiring budgets were reviewed once the sign-off ti
      - costs supply damping, unseen by every check
      - Each series poly is sized with its heads counted, and a head holds its contacts and the 1.9 um of poly that the kit's generator draws between the contacts and the body. A VDD_RF unit is 22.5 x 1.73 um with 66 contacts a head, a VDD unit 30 x 1.71 um with 88, 16.28 and 12.17 ohm at tt. The SPICE top level carries each rail's heads, lumped exactly because a rail's units are equal: the kit's ``mrcp1`` card at m = 132 and 88, and 3.8 um of the kit's poly resistor at m = 4 and 2. The corners move both.
      - The decap configuration's row ``rf_supply_peak``, the largest VDD_RF impedance from 0.1 to 3 GHz through the 1 nH bond with the heads, 4.69 to 6.56 ohm against 7.5 ohm (CI). On the same extracted cell without the heads it read 9.7 to 15.7 ohm, and with units drawn as R21 describes 8.3 ohm at tt and 10.5 ohm at ss_hot (decks by hand, outside CI). The gain, s11 and kstab rows at every corner with the heads in the simulated netlist (CI).
+
+Trim range
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Code 0 read 0.82 to 0.86 of the Ct that the match takes at tt and ss.
+     - misses a requirement
+     - Ls at 2.0 nH and sparser gate stacks in the cascode.
+     - ``ct_floor`` and ``ct_top`` at every corner (CI).
 
 Power-down leakage
 ------------------

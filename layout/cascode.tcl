@@ -106,8 +106,12 @@ proc draw_cascode {} {
             layout_paint m1 $x0 [expr {$rowa - 3.0}] $x1 [expr {$rowa - 1.005}]
             layout_paint m1 $x0 [expr {$resistor_y - 0.3}] [expr {$centre + 0.65}] [expr {$rowa - 3.0}]
         } else {
+            # Stacks to G's metal4 every 4 um only. A bus on every metal along the row faced S's
+            # stack across 0.75 um and loaded the gate to VSS, both of which squeeze the bank's range.
             layout_paint m1 $x0 [expr {$rowa - 3.0}] $x1 [expr {$rowa - 1.005}]
-            layout_stack 1 3 [expr {$x0 + 0.1}] [expr {$rowa - 2.9}] [expr {$x1 - 0.1}] [expr {$rowa - 1.7}]
+            for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.9} {set x [expr {$x + 4.0}]} {
+                layout_stack 1 3 $x [expr {$rowa - 2.9}] [expr {$x + 0.8}] [expr {$rowa - 1.7}]
+            }
         }
     }
     layout_paint m1 $head_g [expr {$resistor_y - 0.3}] [expr {$head_g + 2.1}] [expr {$rowa - 3.0}]
@@ -115,9 +119,8 @@ proc draw_cascode {} {
     layout_stack 1 1 [expr {$start(input_a) + 0.225}] [expr {$rowb + 1.1}] [expr {$end(input_b) - 0.225}] [expr {$rowb + 1.4}]
 
     # G
-    # Metal2 and metal4 run the whole width, metal3 only where the replica's REP does not pass.
-    layout_paint m2 [expr {$end(input_a) - 0.125}] [expr {$rowa - 3.0}] [expr {$start(input_b) + 0.125}] [expr {$rowa - 1.6}]
-    layout_paint m3 0 [expr {$rowa - 3.0}] [expr {$start(input_a) + 0.125}] [expr {$rowa - 1.6}]
+    # Metal4 runs the whole width, metal3 from the port to the first stack
+    layout_paint m3 0 [expr {$rowa - 3.0}] [expr {$start(input_a) + 1.125}] [expr {$rowa - 1.6}]
     layout_paint m4 0 [expr {$rowa - 3.0}] [expr {$end(input_b) - 0.125}] [expr {$rowa - 1.6}]
 
     # S AND D

@@ -12,8 +12,8 @@ xtank tank_rf drain VSS tank
 * Each net's capacitance in the macro's extraction less its cells' own, with
 * its coupling to other nets counted to VSS (make wiring on commit aa8211c, whose
 * macro these are). Each cell's own wiring comes with its extracted netlist.
-cw_rfin RFIN VSS 4.4f
-cw_source source VSS 8.5f
+cw_rfin RFIN VSS 4.7f
+cw_source source VSS 8.2f
 cw_drain drain VSS 4.5f
 cw_rep rep VSS 42.8f
 cw_vcas vcas VSS 41.3f
@@ -47,10 +47,11 @@ xbeside source drain tank_rf OUT VDD_RF VDD VSS beside
 * BESIDE THE MACRO
 * What the chip puts at the macro's pins and what Magic makes no device of.
 .subckt beside SOURCE DRAIN TANK_RF OUT VDD_RF VDD VSS
-* Degeneration: Ls plus the 0.2 nH ground bond sets the real part of the input.
-* 1.6 nH because the drawn gate's 27 fF to ground, behind Lg, scales the real
-* part at the port down to 30 ohm with 1.03 nH
-xls SOURCE VSS inductor l=1.6n q=8
+* Degeneration: Ls plus the 0.2 nH ground bond sets the real part of the input,
+* which the drawn gate's capacitance to ground, behind Lg, scales down. 2.0 nH
+* because a larger Ls also raises the Ct that the match takes, by about 50 fF a
+* nH, into the cap bank's range, while each nH more costs about 1.7 dB of gain
+xls SOURCE VSS inductor l=2.0n q=8
 * Load inductor: Ld across the tank cell, which de-Qs it to a loaded Q near 4 so
 * that a MIM corner detunes it little
 xld VDD_RF drain_pin inductor l=13n q=8

@@ -6,7 +6,7 @@ S {}
 E {}
 T {TANK} -40 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 -120 0 0 {name=RQ L=3.5 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {R_q, 3.5 um of high_po at 2.85 um: it sets about 17.4 dB from RFIN to OUT at tt, the gain that the follower's swing allows for the intercept} -40 -60 0 0 0.2 0.2 {}
+T {R_q, 3.5 um of high_po at 2.85 um: it sets about 16.9 dB from RFIN to OUT at tt, a gain at which the follower's swing keeps the intercept inside its row} -40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -150 0 0 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l2 lab=VDD_RF}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l3 lab=VSS}
