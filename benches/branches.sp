@@ -1,6 +1,6 @@
 * glass-ear supply and bias branch currents at fixed codes
 .include benches/board.spice
-.param bias_code=7 cap_code=3
+.param bias_code=8 cap_code=5
 vsource src 0 dc 0 ac 1
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ xtank tank_rf drain VSS tank
 
 * WIRING BETWEEN CELLS
 * Each net's capacitance in the macro's extraction less its cells' own, with
-* its coupling to other nets counted to VSS (make wiring on commit aa8211c, whose
+* its coupling to other nets counted to VSS (make wiring on commit e36b8f1, whose
 * macro these are). Each cell's own wiring comes with its extracted netlist.
 cw_rfin RFIN VSS 4.7f
 cw_source source VSS 8.2f

@@ -226,7 +226,10 @@ def render(study, folder):
                                  f"{(net_first.c_t + 7.5 * step) * 1e15:.0f} fF"),
     ])
     working = s.working_noise
-    out += ["", "Q_L is |V(gate) - V(source)| / |V(port)|, because the voltage across Ct is what M1 turns into "
+    out += ["", "The bank rows are this first cut's, centred on its Ct. The drawn bank's unit is held by the capbank "
+            "configuration's step row, and the ct_floor and ct_top rows judge its reach about the Ct that the drawn "
+            "match takes, so the typical pick no longer sits at the mid code.",
+            "", "Q_L is |V(gate) - V(source)| / |V(port)|, because the voltage across Ct is what M1 turns into "
             "current and what its gate noise develops across. For the ideal series network it equals "
             "1/(w0 Rs Ct).", "",
             f"The working 60 x 2 um device, matched the same way (Ct {working.case.net.c_t * 1e15:.0f} fF, "

@@ -279,4 +279,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 - Seen: on the held cascode and bank at the trimmed operating point, Ct at cap code 0 read 0.819 of the Ct that the L1 match takes at tt, 0.856 at ss_hot and 0.859 at ss_cold, against the specification's 20 % (`signoff sim signoff/lna.toml ct_range` at each corner on commit 37ec655, extracted). The typical pick was code 3, and at the ss corners code 2.
 - Cause: the bank was sized with its mid code on the typical Ct, and the Ct that the match takes then fell. The drawn gate's capacitance to ground behind Lg lowers it by about 1.4 fF for each fF (an ideal capacitor swept at RFIN by hand), and the cascode's gate bus, on metal2 to metal4 along the whole finger row, faced S's stack across 0.75 um. The extracted cascode alone held 198.9 fF from G to S, of which 17.2 fF was wiring, and 18.6 fF from G to VSS. The bank's own step could not shrink to recentre it, because its step row already reads 13.88 of its 14 fF at the ss corners.
 - Tried, by hand on copies of the tree (`signoff sim` of ct_range, s11, gain, gnss, nf and kstab at the four corners, extracted): Ls at 1.9, 2.0, 2.2 and 2.5 nH with the old cascode, and 2.0 and 2.1 nH with the new one. Each nH raises the Ct that the match takes by about 50 fF and costs about 1.7 dB of gain. With the old cascode 2.0 nH still left ss_hot at 0.802, and 2.5 nH took the worst S11 to -15.5 dB at ff_cold. At 2.1 nH with the new cascode ss_hot read 0.752, the gain at tt 16.73 dB, and the planted tank fault's intercept -13.99 dBm, inside the iip3 row, so that fault was no longer caught.
-- Fix: the cascode's gate reaches its metal4 bus through stacks every 4 um instead of a bus on every metal, which cut G to S from 17.2 to 15.0 fF and G to VSS and REP from 21.3 to 16.7 fF (Magic's extraction of the cell). Ls went from 1.6 to 2.0 nH, the value that keeps the gain at tt nearest the plan's 17 dB. By hand at the four corners code 0 then read 0.669 to 0.781 of the Ct that the match takes, code 15 1.29 to 1.83, and the tank fault -14.21 dBm, caught by 0.21 dB.
+- Fix: the cascode's gate reaches its metal4 bus through stacks every 4 um instead of a bus on every metal, which cut G to S from 17.2 to 15.0 fF and G to VSS and REP from 21.3 to 16.7 fF (Magic's extraction of the cell). Ls went from 1.6 to 2.0 nH, the value that keeps the gain at tt nearest the plan's 17 dB. In the CI run of e36b8f1 code 0 reads 0.670 to 0.781 of the Ct that the match takes over the corners and code 15 1.290 to 1.836, the typical pick is code 5, and the tank fault reads -14.21 dBm, caught by 0.21 dB. The gain at tt is 16.90 dB, 0.10 dB under that budget, and both two-tone intercepts rose by 1.38 dB.
