@@ -130,7 +130,7 @@ The wake-up record above was drawn by `python/glass_ear/wake_plot.py` from the p
 
 ## Trim
 
-The trim is done once per part at test, with the part powered and the 20 uA reference applied.
+The trim is done once per part at test, with the part powered and the 20 uA reference applied. The Results take both codes as picked at each row's own corner. Codes picked once and then held follow the cascode current's drift with temperature and supply. A part trimmed at 85 C and 1.98 V fails the bias row at -40 C and 1.62 V, and one trimmed at -40 C and 1.62 V fails it at 85 C and 1.98 V.
 
 1. Read the VDD_RF current at each of the 16 bias codes, each held until the current has settled (the gate settles through R_B in about 0.4 us), and keep the code nearest 2.5 mA.
 2. With that bias code set, read S11 over the band of each mode at each of the 16 cap codes (1.565 to 1.585 GHz for L1 at 5 points, 1.559 to 1.610 GHz for GNSS at 18 points), and keep for each mode the code whose worst in-band S11 is lowest, the lower code on a tie.
