@@ -212,7 +212,6 @@ def worst_in_band(freq, values, fmin, fmax):
     return float(values[_band(freq, fmin, fmax)].max())
 
 
-
 # CAPACITANCE
 
 def capacitance(current, drive, freq):
