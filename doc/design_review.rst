@@ -18,7 +18,7 @@ First review
    * - R1
      - The bank was centred on Ct = 1/(w0^2 (Lg + Ls)) and ignored the pad, M1's Miller capacitance and the plate loads, so code 0 stayed above the needed Ct at the ss corners and the best S11 was -7.5 to -8.4 dB.
      - blocks s11
-     - The sizing script solves the whole input network for Ct and Ls and takes Q_L from the port-to-gate gain. Code 0 must lie below the Ct that the match takes at every corner.
+     - The sizing script solves the whole input network for Ct and Ls and takes Q_L from the port-to-gate gain. Code 0 must lie at least 20 % below, and code 15 at least 20 % above, the Ct that the match takes at every corner.
      - ``s11`` row at every corner (CI). The ``ct_floor`` and ``ct_top`` rows at every corner (CI). The network solve's unit tests with known answers (``tests/test_sizing.py``, CI).
    * - R2
      - Off switches keep 12 to 25 % of their units, so a bank sized on drawn values spans less than +-20 % of Ct.

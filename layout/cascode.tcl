@@ -108,6 +108,8 @@ proc draw_cascode {} {
         } else {
             # Stacks to G's metal4 every 4 um only. A bus on every metal along the row faced S's
             # stack across 0.75 um and loaded the gate to VSS, both of which squeeze the bank's range.
+            # At 4 um no gate contact is more than one square of the 2 um metal1 bar from a stack,
+            # about 0.13 ohm against M1's 2.5 ohm of gate.
             layout_paint m1 $x0 [expr {$rowa - 3.0}] $x1 [expr {$rowa - 1.005}]
             for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.9} {set x [expr {$x + 4.0}]} {
                 layout_stack 1 3 $x [expr {$rowa - 2.9}] [expr {$x + 0.8}] [expr {$rowa - 1.7}]

@@ -51,6 +51,7 @@ xbeside source drain tank_rf OUT VDD_RF VDD VSS beside
 * which the drawn gate's capacitance to ground, behind Lg, scales down. 2.0 nH
 * because a larger Ls also raises the Ct that the match takes, by about 50 fF a
 * nH, into the cap bank's range, while each nH more costs about 1.7 dB of gain
+* (the Ls runs of the failure notes)
 xls SOURCE VSS inductor l=2.0n q=8
 * Load inductor: Ld across the tank cell, which de-Qs it to a loaded Q near 4 so
 * that a MIM corner detunes it little
