@@ -132,7 +132,7 @@ The figures come from the CI run of e36b8f1, where the tank carries the 18.03 um
 
 ### CI
 
-`.ci/run` on a clean clone of commit e36b8f1 took 924 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench and the macro's configuration beside them. The figures above come from that run. The clean-clone runs of aa8211c and 5e30e50, before the ct_range bench and its two rows, took 1265 and 1277 s, that of 3a3bff5, before the macro, 1237 s, and earlier ones of a70d0c9 and 5108223 1390 and 1179 s. The run of e36b8f1 was the only load on the machine.
+`.ci/run` on a clean clone of commit e36b8f1 took 924 s on 8 cores, inside the specification's 30-minute aim, with all six leaf cells extracted in every trimmed bench and the macro's configuration beside them. The figures above come from that run. The clean-clone runs of aa8211c and 5e30e50, before the ct_range bench and its two rows, took 1265 and 1277 s, that of 3a3bff5, before the macro, 1237 s, and earlier ones of a70d0c9 and 5108223 1390 and 1179 s. The run of e36b8f1 was the only load on the machine. A clean-clone run of a710f28, which adds documents, plots and comments, passed in 957 s (install 2 s, build 43 s, check 912 s) with a `values.csv` equal to that of e36b8f1 in every configuration.
 
 | Stage | Time in the CI run of commit e36b8f1 (total 924 s) |
 |---|---|
